@@ -1,0 +1,261 @@
+// ASAP7 kit inputs
+#include "kit/kit.h"
+
+#include <algorithm>
+#include <atomic>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <mutex>
+#include <optional>
+#include <regex>
+#include <set>
+
+#include <fmt/format.h>
+#include <unistd.h>
+
+#include "common/error.h"
+#include "kit/readers.h"
+
+namespace fs = std::filesystem;
+
+namespace imtide::kit {
+
+// Each kit file is read once per Kit and shared by its copies. Entries are
+// never changed after they are added, so references stay valid without the
+// lock.
+struct Kit::Cache {
+    std::mutex mutex;
+    std::map<std::string, std::map<std::string, detail::SubcktEntry>> netlists;
+    std::map<std::string, std::map<std::string, detail::Macro>> lefs;
+    std::optional<std::vector<LayerGeometry>> layers;
+
+    const std::map<std::string, detail::SubcktEntry>& netlist(const std::string& path) {
+        std::lock_guard<std::mutex> lock(mutex);
+        auto found = netlists.find(path);
+        if (found == netlists.end()) found = netlists.emplace(path, detail::index_subckts(path)).first;
+        return found->second;
+    }
+
+    const std::map<std::string, detail::Macro>& lef(const std::string& path) {
+        std::lock_guard<std::mutex> lock(mutex);
+        auto found = lefs.find(path);
+        if (found == lefs.end()) found = lefs.emplace(path, detail::read_cell_lef(path)).first;
+        return found->second;
+    }
+
+    const std::vector<LayerGeometry>& tech(const std::string& path) {
+        std::lock_guard<std::mutex> lock(mutex);
+        if (!layers) layers = read_tech_lef(path);
+        return *layers;
+    }
+};
+
+namespace {
+
+std::string environment(const std::string& variable) {
+    const char* value = std::getenv(variable.c_str());
+    if (!value || !*value) throw Error(fmt::format("environment variable {} is not set", variable));
+    return value;
+}
+
+void require_file(const std::string& path, const std::string& what) {
+    if (!fs::is_regular_file(path)) throw Error(fmt::format("{} {} does not exist", what, path));
+}
+
+// Path for a file comment, with the PDK root written as $PDK_ROOT so that
+// the converted netlist reads the same on every machine
+std::string portable(const std::string& path, const std::string& pdk_root) {
+    std::string prefix = pdk_root + "/";
+    return path.compare(0, prefix.size(), prefix) == 0 ? "$PDK_ROOT/" + path.substr(prefix.size()) : path;
+}
+
+}  // namespace
+
+Kit Kit::open(const std::string& name) {
+    if (name != "asap7") throw Error(fmt::format("unknown kit '{}' (this build knows asap7)", name));
+
+    Kit kit;
+    kit.name_ = name;
+    kit.flow_home_ = environment("FLOW_HOME");
+    kit.pdk_root_ = environment("PDK_ROOT");
+
+    // Check that both trees hold the kit
+    std::string platform = kit.flow_home_ + "/platforms/asap7";
+    if (!fs::is_directory(platform)) throw Error(fmt::format("FLOW_HOME has no ASAP7 platform: {} is missing", platform));
+    std::string pdk = kit.pdk_root_ + "/asap7";
+    if (!fs::is_directory(pdk)) throw Error(fmt::format("PDK_ROOT has no ASAP7 kit: {} is missing", pdk));
+
+    kit.cache_ = std::make_shared<Cache>();
+    return kit;
+}
+
+Kit::Cache& Kit::cache() const {
+    if (!cache_) throw Error("kit is used before Kit::open");
+    return *cache_;
+}
+
+std::string Kit::tech_lef() const {
+    return flow_home_ + "/platforms/asap7/lef/asap7_tech_1x_201209.lef";
+}
+
+std::string Kit::platform_rc_file() const {
+    std::string path = flow_home_ + "/platforms/asap7/setRC.tcl";
+    require_file(path, "platform RC file");
+    return path;
+}
+
+std::vector<LayerGeometry> Kit::layers() const {
+    return cache().tech(tech_lef());
+}
+
+LayerGeometry Kit::layer(const std::string& name) const {
+    for (const LayerGeometry& layer : layers())
+        if (layer.name == name) return layer;
+    throw Error(fmt::format("layer {} is not one of M1 to M9 of {}", name, tech_lef()));
+}
+
+std::vector<std::string> Kit::corner_names() const {
+    return {"tt", "ss", "ff"};
+}
+
+Corner Kit::corner(const std::string& name) const {
+    static const std::map<std::string, std::string> tags = {{"tt", "TT"}, {"ss", "SS"}, {"ff", "FF"}};
+    auto tag = tags.find(name);
+    if (tag == tags.end()) throw Error(fmt::format("unknown corner '{}' (corners are tt, ss, ff)", name));
+
+    Corner corner;
+    corner.name = name;
+    corner.model_file = pdk_root_ + "/asap7/models/ngspice/7nm_" + tag->second + ".pm";
+    require_file(corner.model_file, "model file");
+
+    // Find the shipped INVBUF RVT library of the corner
+    std::string folder = flow_home_ + "/platforms/asap7/lib/NLDM";
+    std::string prefix = "asap7sc7p5t_INVBUF_RVT_" + tag->second + "_nldm_";
+    std::string suffix = ".lib.gz";
+    std::set<std::string> matches;
+    std::error_code error;
+    for (fs::directory_iterator entry(folder, error), end; !error && entry != end; entry.increment(error)) {
+        std::string file = entry->path().filename().string();
+        if (file.size() > prefix.size() + suffix.size() && file.compare(0, prefix.size(), prefix) == 0 &&
+            file.compare(file.size() - suffix.size(), suffix.size(), suffix) == 0)
+            matches.insert(entry->path().string());
+    }
+    if (error) throw Error(fmt::format("cannot list Liberty folder {}: {}", folder, error.message()));
+    if (matches.empty())
+        throw Error(fmt::format("corner {} has no Liberty file {}/{}*{}", name, folder, prefix, suffix));
+
+    corner.header = read_liberty_header(*matches.begin());
+    return corner;
+}
+
+Cell Kit::cell(const std::string& name) const {
+    static const std::regex form("([A-Za-z0-9]+)_ASAP7_75t_(R|L|SL)");
+    std::smatch parts;
+    if (!std::regex_match(name, parts, form))
+        throw Error(fmt::format("malformed cell name '{}' (expected <kind>_ASAP7_75t_<R|L|SL>)", name));
+
+    Cell cell;
+    cell.name = name;
+    cell.flavour = parts[2];
+    cell.kit_netlist = pdk_root_ + "/asap7/netlist/asap7sc7p5t_28_" + cell.flavour + ".sp";
+    cell.lef = flow_home_ + "/platforms/asap7/lef/asap7sc7p5t_28_" + cell.flavour + "_1x_220121a.lef";
+
+    // Confirm the cell in the netlist and the LEF
+    const auto& subckts = cache().netlist(cell.kit_netlist);
+    auto subckt = subckts.find(name);
+    if (subckt == subckts.end()) throw Error(fmt::format("cell {} is not in {}", name, cell.kit_netlist));
+    const auto& macros = cache().lef(cell.lef);
+    auto macro = macros.find(name);
+    if (macro == macros.end()) throw Error(fmt::format("cell {} is not in {}", name, cell.lef));
+
+    cell.ports = detail::read_subckt(cell.kit_netlist, name, subckt->second).ports;
+    cell.pins = macro->second.pins;
+    cell.width = macro->second.width;
+    cell.height = macro->second.height;
+
+    // Match ports against pins
+    for (const std::string& port : cell.ports)
+        if (std::none_of(cell.pins.begin(), cell.pins.end(), [&](const Pin& pin) { return pin.name == port; }))
+            throw Error(fmt::format("cell {}: port {} of {} has no PIN in {}", name, port, cell.kit_netlist, cell.lef));
+    for (const Pin& pin : cell.pins)
+        if (std::find(cell.ports.begin(), cell.ports.end(), pin.name) == cell.ports.end())
+            throw Error(fmt::format("cell {}: PIN {} of {} is not a port in {}", name, pin.name, cell.lef, cell.kit_netlist));
+    return cell;
+}
+
+std::string Kit::convert_netlist(const Cell& cell, const std::string& folder) const {
+    const auto& subckts = cache().netlist(cell.kit_netlist);
+    auto top = subckts.find(cell.name);
+    if (top == subckts.end()) throw Error(fmt::format("cell {} is not in {}", cell.name, cell.kit_netlist));
+
+    // Gather the cell and every subcircuit below it
+    std::map<std::string, detail::SubcktText> texts;
+    std::vector<std::string> pending = {cell.name};
+    while (!pending.empty()) {
+        std::string name = pending.back();
+        pending.pop_back();
+        if (texts.count(name)) continue;
+        detail::SubcktText text = detail::read_subckt(cell.kit_netlist, name, subckts.at(name));
+
+        for (std::size_t i = 1; i < text.lines.size(); ++i) {
+            const std::string& line = text.lines[i];
+            if (line.empty() || (line[0] != 'X' && line[0] != 'x')) continue;
+            std::string card = line;
+            for (std::size_t k = i + 1; k < text.lines.size() && !text.lines[k].empty() && text.lines[k][0] == '+'; ++k)
+                card += " " + text.lines[k].substr(1);
+            std::string callee = detail::called_subckt(card);
+            if (callee.empty())
+                throw Error(fmt::format("{}: subcircuit {} has an X line that calls nothing: {}", cell.kit_netlist, name, line));
+            if (!subckts.count(callee))
+                throw Error(fmt::format("{}: subcircuit {} calls {}, which the file does not define", cell.kit_netlist,
+                                        name, callee));
+            pending.push_back(callee);
+        }
+        texts.emplace(name, std::move(text));
+    }
+
+    // Keep the order of the kit file
+    std::vector<std::string> order;
+    for (const auto& entry : texts) order.push_back(entry.first);
+    std::sort(order.begin(), order.end(),
+              [&](const std::string& a, const std::string& b) { return subckts.at(a).offset < subckts.at(b).offset; });
+
+    // Write under a temporary name, then rename
+    std::error_code error;
+    fs::create_directories(folder, error);
+    if (error) throw Error(fmt::format("cannot create folder {}: {}", folder, error.message()));
+    std::string path = (fs::path(folder) / (cell.name + ".sp")).string();
+    static std::atomic<unsigned> serial{0};
+    std::string temporary = fmt::format("{}.{}.{}.tmp", path, getpid(), serial++);
+    {
+        std::ofstream out(temporary, std::ios::binary);
+        if (!out) throw Error(fmt::format("cannot write {}", temporary));
+        out << "* " << cell.name << " from " << portable(cell.kit_netlist, pdk_root_)
+            << ", device names prefixed with N and W dropped for ngspice\n";
+        for (const std::string& name : order) {
+            out << "\n";
+            bool in_device = false;
+            for (const std::string& line : texts.at(name).lines) {
+                out << detail::convert_line(line, in_device) << "\n";
+                bool comment = line.empty() || line[0] == '*';
+                if (!comment && line[0] != '+') in_device = line[0] == 'M' || line[0] == 'm';
+            }
+        }
+        out.close();
+        if (!out) {
+            fs::remove(temporary, error);
+            throw Error(fmt::format("write failed on {}", temporary));
+        }
+    }
+    fs::rename(temporary, path, error);
+    if (error) {
+        std::error_code ignored;
+        fs::remove(temporary, ignored);
+        throw Error(fmt::format("cannot rename {} to {}: {}", temporary, path, error.message()));
+    }
+    return path;
+}
+
+}  // namespace imtide::kit

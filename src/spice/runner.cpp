@@ -1,0 +1,231 @@
+// ngspice worker pool
+#include "spice/spice.h"
+
+#include <algorithm>
+#include <atomic>
+#include <cctype>
+#include <cerrno>
+#include <cstdio>
+#include <cstring>
+#include <exception>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <mutex>
+#include <sstream>
+#include <thread>
+
+#include <fcntl.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <fmt/format.h>
+
+#include "common/error.h"
+
+namespace fs = std::filesystem;
+
+namespace imtide::spice {
+
+namespace {
+
+std::string file_stem(const std::string& name) {
+    std::string stem;
+    for (char c : name)
+        stem += (std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '.' || c == '-') ? c : '_';
+    return stem.empty() ? "deck" : stem;
+}
+
+void write_file(const fs::path& path, const std::string& text) {
+    std::ofstream file(path);
+    file << text;
+    file.close();
+    if (!file)
+        throw Error(fmt::format("spice runner: cannot write {}", path.string()));
+}
+
+std::string read_file(const fs::path& path) {
+    std::ifstream file(path, std::ios::binary);
+    if (!file)
+        throw Error(fmt::format("spice runner: cannot read {}", path.string()));
+    std::stringstream buffer;
+    buffer << file.rdbuf();
+    return buffer.str();
+}
+
+// Run `stdbuf -oL ngspice -b deck` in folder with both streams in log, and
+// return its exit status (128 + signal when killed)
+int run_ngspice(const fs::path& folder, const std::string& deck, const std::string& log) {
+    // Prepare everything before fork, because the child of a threaded process
+    // may only make async-signal-safe calls
+    std::string folder_text = folder.string();
+    std::vector<std::string> words = {"stdbuf", "-oL", "ngspice", "-b", deck};
+    std::vector<char*> arguments;
+    for (auto& word : words)
+        arguments.push_back(word.data());
+    arguments.push_back(nullptr);
+    static const char exec_failed[] = "spice runner: cannot start stdbuf -oL ngspice\n";
+
+    pid_t child = fork();
+    if (child < 0)
+        throw Error(fmt::format("spice runner: fork failed: {}", std::strerror(errno)));
+    if (child == 0) {
+        if (chdir(folder_text.c_str()) != 0)
+            _exit(126);
+        int out = open(log.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+        if (out < 0)
+            _exit(126);
+        int in = open("/dev/null", O_RDONLY);
+        if (in >= 0)
+            dup2(in, 0);
+        dup2(out, 1);
+        dup2(out, 2);
+        execvp(arguments[0], arguments.data());
+        ssize_t ignored = write(2, exec_failed, sizeof(exec_failed) - 1);
+        (void)ignored;
+        _exit(127);
+    }
+
+    int status = 0;
+    while (waitpid(child, &status, 0) < 0)
+        if (errno != EINTR)
+            throw Error(fmt::format("spice runner: waitpid failed: {}", std::strerror(errno)));
+    if (WIFEXITED(status))
+        return WEXITSTATUS(status);
+    if (WIFSIGNALED(status))
+        return 128 + WTERMSIG(status);
+    return 255;
+}
+
+}  // namespace
+
+std::string ngspice_version() {
+    FILE* pipe = popen("ngspice -v 2>&1", "r");
+    if (!pipe)
+        throw Error("spice runner: cannot run ngspice -v");
+    std::string output;
+    char buffer[4096];
+    size_t count;
+    while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0)
+        output.append(buffer, count);
+    int status = pclose(pipe);
+
+    std::istringstream stream(output);
+    std::string line;
+    while (std::getline(stream, line)) {
+        if (line.find("ngspice") != std::string::npos && line.find("not found") == std::string::npos) {
+            if (status != 0)
+                break;
+            while (!line.empty() && (line.back() == '\r' || line.back() == ' '))
+                line.pop_back();
+            return line;
+        }
+    }
+    throw Error(fmt::format("spice runner: ngspice -v gave no version line (status {}); is ngspice on PATH?",
+                            status));
+}
+
+std::vector<std::vector<Result>> run(const std::vector<Deck>& decks, const RunnerOptions& options) {
+    if (options.build.empty())
+        throw Error("spice runner: no build folder given");
+    const std::string version = ngspice_version();
+    const fs::path runs = fs::path(options.build) / "runs";
+    const std::string cache = (fs::path(options.build) / "cache").string();
+    const std::string label = options.label.empty() ? "spice" : options.label;
+
+    // Render every deck first, so that a bad deck stops the run before any work
+    std::vector<std::string> texts;
+    std::vector<std::string> keys;
+    size_t total_points = 0;
+    for (const auto& deck : decks) {
+        texts.push_back(deck_text(deck));
+        keys.push_back(cache_key(deck, options.root, version, options.init));
+        total_points += deck.points.size();
+    }
+
+    std::string init;
+    for (const auto& line : options.init)
+        init += line + "\n";
+    init += "set num_threads=1\n";
+
+    std::vector<std::vector<Result>> results(decks.size());
+    std::atomic<size_t> next{0};
+    std::atomic<bool> stop{false};
+    std::mutex lock;
+    size_t decks_done = 0, points_done = 0, points_failed = 0;
+    std::exception_ptr first_exception;
+
+    auto report = [&](const std::vector<Result>& deck_results) {
+        std::lock_guard<std::mutex> guard(lock);
+        ++decks_done;
+        points_done += deck_results.size();
+        points_failed += std::count_if(deck_results.begin(), deck_results.end(),
+                                       [](const Result& result) { return !result.ok; });
+        std::cerr << fmt::format("{}: {}/{} decks, {}/{} points, {} failed\n", label, decks_done, decks.size(),
+                                 points_done, total_points, points_failed);
+    };
+
+    auto worker = [&](int number) {
+        try {
+            fs::path folder = runs / fmt::format("worker{}", number);
+            bool prepared = false;
+            while (!stop) {
+                size_t i = next++;
+                if (i >= decks.size())
+                    break;
+                const auto& deck = decks[i];
+
+                // Take the cached results when there are any
+                if (options.use_cache) {
+                    if (auto cached = read_cache(cache, keys[i], deck)) {
+                        results[i] = *cached;
+                        report(results[i]);
+                        continue;
+                    }
+                }
+
+                if (!prepared) {
+                    fs::create_directories(folder);
+                    write_file(folder / ".spiceinit", init);
+                    prepared = true;
+                }
+
+                // Simulate the deck
+                std::string stem = file_stem(deck.name);
+                write_file(folder / (stem + ".sp"), texts[i]);
+                fs::path log = folder / (stem + ".log");
+                int status = run_ngspice(folder, stem + ".sp", log.string());
+                results[i] = parse_output(deck, read_file(log), status);
+
+                bool all_ok = true;
+                for (auto& result : results[i]) {
+                    if (!result.ok) {
+                        all_ok = false;
+                        result.failure += fmt::format(" (log {})", log.string());
+                    }
+                }
+                if (all_ok)
+                    write_cache(cache, keys[i], deck, results[i]);
+                report(results[i]);
+            }
+        } catch (...) {
+            std::lock_guard<std::mutex> guard(lock);
+            if (!first_exception)
+                first_exception = std::current_exception();
+            stop = true;
+        }
+    };
+
+    int jobs = options.jobs > 0 ? options.jobs : static_cast<int>(std::thread::hardware_concurrency());
+    jobs = std::max(1, std::min<int>(jobs, static_cast<int>(decks.size())));
+    std::vector<std::thread> threads;
+    for (int k = 0; k < jobs; ++k)
+        threads.emplace_back(worker, k);
+    for (auto& thread : threads)
+        thread.join();
+    if (first_exception)
+        std::rethrow_exception(first_exception);
+    return results;
+}
+
+}  // namespace imtide::spice

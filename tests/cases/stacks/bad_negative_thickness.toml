@@ -1,0 +1,3 @@
+# Negative thickness
+[layers.M7]
+thickness_um = -0.064

@@ -1,0 +1,2 @@
+# Permittivity given as a string
+permittivity = "2.2"

@@ -1,0 +1,3 @@
+# Table header without its closing bracket
+[layers.M4
+thickness_um = 0.048

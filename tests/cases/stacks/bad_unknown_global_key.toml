@@ -1,0 +1,2 @@
+# Misspelt global key
+permitivity = 2.2

@@ -1,0 +1,4 @@
+# Misspelt layer key
+[layers.M4]
+thickness_um = 0.048
+thikness_um = 0.048

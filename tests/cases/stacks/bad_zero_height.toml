@@ -1,0 +1,3 @@
+# Zero dielectric height
+[layers.M2]
+height_um = 0

@@ -1,0 +1,413 @@
+// Wire model tests
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <regex>
+#include <set>
+#include <sstream>
+
+#include <fmt/format.h>
+#include <fmt/ranges.h>
+
+#include "common/error.h"
+#include "kit/kit.h"
+#include "wire/wire.h"
+
+namespace {
+
+using namespace imtide;
+using namespace imtide::wire;
+
+const std::string root = IMTIDE_ROOT;
+const std::string kit_stack_path = "tests/cases/stacks/asap7_kit.toml";
+
+const kit::Kit& asap7() {
+    static const kit::Kit kit = kit::Kit::open("asap7");
+    return kit;
+}
+
+const Stack& kit_stack() {
+    static const Stack stack = read_stack(root + "/" + kit_stack_path, asap7());
+    return stack;
+}
+
+void expect_close(double actual, double expected, double tolerance = 1e-5) {
+    EXPECT_NEAR(actual, expected, tolerance * std::fabs(expected)) << "expected " << expected << ", got " << actual;
+}
+
+std::string failure_of(const std::function<void()>& action) {
+    try {
+        action();
+    } catch (const Error& error) {
+        return error.what();
+    }
+    ADD_FAILURE() << "no imtide::Error was thrown";
+    return {};
+}
+
+std::string read_text(const std::string& path) {
+    std::ifstream in(path, std::ios::binary);
+    EXPECT_TRUE(in) << "cannot open " << path;
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+// Paper defaults
+
+TEST(WireStack, DefaultsCarryTheirSources) {
+    const Stack stack = default_stack(asap7());
+    ASSERT_EQ(stack.layers.size(), 9u);
+
+    // Check classes and Table 1 thicknesses
+    const char* classes[] = {"local", "local", "local", "intermediate", "intermediate",
+                             "intermediate", "global", "global", "global"};
+    const double thickness_um[] = {0.20, 0.20, 0.20, 0.35, 0.35, 0.35, 1.20, 1.20, 1.20};
+    const double heat_length_um[] = {10, 20, 40, 80, 200, 400, 800, 1000, 1500};
+    for (int i = 0; i < 9; ++i) {
+        const LayerStack& layer = stack.layers[i];
+        EXPECT_EQ(layer.name, "M" + std::to_string(i + 1));
+        EXPECT_EQ(layer.layer_class, classes[i]);
+        expect_close(layer.thickness.value, thickness_um[i] * 1e-6, 1e-12);
+        expect_close(layer.height.value, 0.20e-6, 1e-12);
+        expect_close(layer.heat_length.value, heat_length_um[i] * 1e-6, 1e-12);
+        EXPECT_EQ(layer.thickness.source, "default, Table 1");
+        EXPECT_EQ(layer.height.source, "default, Table 1");
+        EXPECT_EQ(layer.heat_length.source, "default, Section 2, first nine of ten");
+        EXPECT_EQ(layer.width.source, "LEF " + asap7().tech_lef());
+        EXPECT_EQ(layer.spacing.source, "LEF " + asap7().tech_lef());
+        EXPECT_EQ(layer.width.unit, "m");
+    }
+
+    // Check LEF widths on one layer of each class
+    expect_close(stack.layer("M2").width.value, 18e-9, 1e-12);
+    expect_close(stack.layer("M4").spacing.value, 24e-9, 1e-12);
+    expect_close(stack.layer("M8").width.value, 40e-9, 1e-12);
+    expect_close(stack.layer("M9").spacing.value, 40e-9, 1e-12);
+
+    // Check the material constants
+    expect_close(stack.permittivity.value, 2.2, 1e-12);
+    expect_close(stack.resistivity.value, 2.2e-8, 1e-12);
+    expect_close(stack.temperature_coefficient.value, 4.3e-3, 1e-12);
+    expect_close(stack.metal_conductivity.value, 386, 1e-12);
+    expect_close(stack.insulator_conductivity.value, 0.12, 1e-12);
+    expect_close(stack.current_density.value, 9.95e9, 1e-12);
+    expect_close(stack.substrate_temperature.value, 105, 1e-12);
+    expect_close(stack.via_resistivity.value, 2.2e-8, 1e-12);
+    EXPECT_EQ(stack.permittivity.source, "default, Table 1");
+    EXPECT_EQ(stack.resistivity.source, "default, Section 2");
+    EXPECT_EQ(stack.substrate_temperature.source, "default, Section 2");
+    EXPECT_EQ(stack.via_resistivity.source, "project default, not given in the paper");
+    EXPECT_EQ(stack.resistivity.unit, "ohm m");
+    EXPECT_EQ(stack.substrate_temperature.unit, "C");
+}
+
+TEST(WireStack, UnknownLayerIsRefused) {
+    const std::string message = failure_of([] { default_stack(asap7()).layer("M10"); });
+    EXPECT_NE(message.find("M10"), std::string::npos) << message;
+}
+
+// Stack files
+
+TEST(WireStack, KitStackFile) {
+    const Stack& stack = kit_stack();
+    const std::string source = "stack file " + kit_stack_path;
+    EXPECT_EQ(stack.source, source);
+    for (const auto& layer : stack.layers) {
+        std::cout << fmt::format("{}: w {:g} nm, t {:g} nm, h {:g} nm\n", layer.name, layer.width.value * 1e9,
+                                 layer.thickness.value * 1e9, layer.height.value * 1e9);
+        expect_close(layer.thickness.value, 2 * layer.width.value, 1e-9);
+        expect_close(layer.height.value, layer.thickness.value, 1e-12);
+        EXPECT_EQ(layer.thickness.source, source);
+        EXPECT_EQ(layer.height.source, source);
+        EXPECT_EQ(layer.width.source, "LEF " + asap7().tech_lef());
+        EXPECT_EQ(layer.heat_length.source, "default, Section 2, first nine of ten");
+    }
+    EXPECT_EQ(stack.permittivity.source, "default, Table 1");
+}
+
+TEST(WireStack, FileOverridesDefaults) {
+    const Stack stack = read_stack(root + "/tests/cases/stacks/override.toml", asap7());
+    const std::string source = "stack file tests/cases/stacks/override.toml";
+    expect_close(stack.permittivity.value, 3, 1e-12);
+    EXPECT_EQ(stack.permittivity.source, source);
+    expect_close(stack.substrate_temperature.value, 85.5, 1e-12);
+    EXPECT_EQ(stack.substrate_temperature.source, source);
+    expect_close(stack.layer("M4").thickness.value, 0.06e-6, 1e-12);
+    EXPECT_EQ(stack.layer("M4").thickness.source, source);
+    expect_close(stack.layer("M4").heat_length.value, 150e-6, 1e-12);
+
+    // Keep what the file does not set
+    expect_close(stack.layer("M4").height.value, 0.20e-6, 1e-12);
+    EXPECT_EQ(stack.layer("M4").height.source, "default, Table 1");
+    expect_close(stack.layer("M5").thickness.value, 0.35e-6, 1e-12);
+    EXPECT_EQ(stack.resistivity.source, "default, Section 2");
+}
+
+struct BadFile {
+    const char* file;
+    std::vector<const char*> words;
+};
+
+TEST(WireStack, BadFilesAreRefused) {
+    const std::vector<BadFile> cases = {
+        {"bad_unknown_key.toml", {"line 4", "layers.M4.thikness_um", "unknown"}},
+        {"bad_unknown_global_key.toml", {"line 2", "permitivity", "unknown"}},
+        {"bad_width_key.toml", {"line 3", "layers.M4.width_um", "LEF"}},
+        {"bad_negative_thickness.toml", {"line 3", "layers.M7.thickness_um", "positive"}},
+        {"bad_zero_height.toml", {"line 3", "layers.M2.height_um", "positive"}},
+        {"bad_string_value.toml", {"line 2", "permittivity", "number"}},
+        {"bad_layer_m10.toml", {"line 2", "layers.M10", "M1 to M9"}},
+        {"bad_syntax.toml", {"line 2", "syntax"}},
+    };
+    for (const auto& bad : cases) {
+        const std::string relative = std::string("tests/cases/stacks/") + bad.file;
+        const std::string message = failure_of([&] { read_stack(root + "/" + relative, asap7()); });
+        std::cout << bad.file << ": " << message << "\n";
+        EXPECT_NE(message.find(relative), std::string::npos) << message;
+        for (const char* word : bad.words) EXPECT_NE(message.find(word), std::string::npos) << message;
+    }
+}
+
+TEST(WireStack, MissingFileIsRefused) {
+    const std::string path = (std::filesystem::temp_directory_path() / "imtide_no_such_stack.toml").string();
+    ASSERT_FALSE(std::filesystem::exists(path));
+    const std::string message = failure_of([&] { read_stack(path, asap7()); });
+    EXPECT_NE(message.find(path), std::string::npos) << message;
+}
+
+TEST(WireStack, GeneratorMatchesCommittedFile) {
+    // Write the text the way the tool does and compare the bytes
+    const std::string path = (std::filesystem::temp_directory_path() / "imtide_asap7_stack.toml").string();
+    {
+        std::ofstream out(path, std::ios::binary);
+        out << asap7_stack_text(asap7());
+    }
+    const std::string written = read_text(path);
+    std::filesystem::remove(path);
+    EXPECT_EQ(written, read_text(root + "/" + kit_stack_path));
+    EXPECT_EQ(written.rfind("# Generated by tools/make_asap7_stack from the technology LEF", 0), 0u);
+}
+
+TEST(WireStack, ResistanceAgainstPlatform) {
+    const std::string rc_file = asap7().platform_rc_file();
+    std::ifstream rc(rc_file);
+    ASSERT_TRUE(rc) << "cannot open " << rc_file;
+
+    // Compare every layer line of setRC.tcl, in kohm/um
+    const std::regex layer_line(R"(^\s*set_layer_rc\s+-layer\s+(M[1-9])\s+-resistance\s+(\S+)(\s.*)?$)");
+    const Stack& stack = kit_stack();
+    std::set<std::string> misses;
+    int compared = 0;
+    std::string line;
+    while (std::getline(rc, line)) {
+        if (line.find("set_layer_rc") == std::string::npos || line.find("-layer") == std::string::npos) continue;
+        std::smatch match;
+        ASSERT_TRUE(std::regex_match(line, match, layer_line)) << rc_file << ": unparsed line: " << line;
+
+        std::size_t used = 0;
+        const std::string text = match[2];
+        const double platform = std::stod(text, &used) * 1e3;
+        ASSERT_EQ(used, text.size()) << rc_file << ": bad resistance in: " << line;
+
+        const LayerStack& layer = stack.layer(match[1]);
+        const double own = resistance(stack.resistivity.value, stack.temperature_coefficient.value, 25,
+                                      layer.width.value, layer.thickness.value) * 1e-6;
+        const double error = own / platform - 1;
+        const bool miss = std::fabs(error) > 0.15;
+        if (miss) misses.insert(layer.name);
+        ++compared;
+        std::cout << fmt::format("{}: stack {:.2f} ohm/um, platform {:.2f} ohm/um, error {:+.1f} %{}\n", layer.name,
+                                 own, platform, error * 100, miss ? " (miss)" : "");
+    }
+    ASSERT_GT(compared, 0) << rc_file << " has no set_layer_rc -layer line";
+
+    // Compare the misses with the pending list
+    const std::string pending_file = root + "/signoff/pending";
+    std::ifstream pending(pending_file);
+    ASSERT_TRUE(pending) << "cannot open " << pending_file;
+    const std::string prefix = "tests:stack_resistance:";
+    std::set<std::string> listed;
+    while (std::getline(pending, line)) {
+        std::istringstream words(line);
+        std::string key;
+        words >> key;
+        if (key.rfind(prefix, 0) == 0) listed.insert(key.substr(prefix.size()));
+    }
+    std::cout << "misses: " << fmt::format("{}", fmt::join(misses, " ")) << ", listed: "
+              << fmt::format("{}", fmt::join(listed, " ")) << "\n";
+    EXPECT_EQ(misses, listed) << "layers over 15 % must equal the tests:stack_resistance rows of " << pending_file;
+}
+
+// Equations 14 to 17
+
+TEST(WireParasitics, KitStackM4) {
+    const PerUnitLength values = per_unit_length(kit_stack(), "M4", 100e-6, 25);
+    expect_close(values.inductance, 1.68591299e-6);
+    expect_close(values.mutual, 1.46707033e-6);
+    expect_close(values.ground_capacitance, 1.93831961e-11);
+    expect_close(values.coupling_capacitance, 5.35002461e-11);
+    expect_close(values.resistance, 2.11501736e7);
+    EXPECT_EQ(values.temperature, 25);
+}
+
+TEST(WireParasitics, FreeFunctionsM4) {
+    expect_close(self_inductance(24e-9, 48e-9, 100e-6), 1.68591299e-6);
+    expect_close(mutual_inductance(24e-9, 24e-9, 100e-6), 1.46707033e-6);
+    expect_close(ground_capacitance(24e-9, 24e-9, 48e-9, 48e-9, 2.2), 1.93831961e-11);
+    expect_close(coupling_capacitance(24e-9, 24e-9, 48e-9, 48e-9, 2.2), 5.35002461e-11);
+    expect_close(resistance(2.2e-8, 4.3e-3, 25, 24e-9, 48e-9), 2.11501736e7);
+}
+
+TEST(WireParasitics, KitStackM7Long) {
+    const PerUnitLength values = per_unit_length(kit_stack(), "M7", 2000e-6, 25);
+    expect_close(values.inductance, 2.22749346e-6);
+    expect_close(values.mutual, 2.00859077e-6);
+}
+
+TEST(WireParasitics, ResistancePerMicron) {
+    const std::vector<std::pair<const char*, double>> expected = {
+        {"M2", 37.6003}, {"M4", 21.1502}, {"M7", 11.8970}, {"M9", 7.61406}};
+    for (const auto& [layer, ohm_per_um] : expected) {
+        const PerUnitLength values = per_unit_length(kit_stack(), layer, 100e-6, 25);
+        std::cout << layer << ": " << values.resistance * 1e-6 << " ohm/um\n";
+        expect_close(values.resistance * 1e-6, ohm_per_um);
+    }
+}
+
+TEST(WireParasitics, BadLengthIsRefused) {
+    for (double length : {0.0, -1e-6}) {
+        const std::string message = failure_of([&] { per_unit_length(kit_stack(), "M4", length, 25); });
+        EXPECT_NE(message.find("M4"), std::string::npos) << message;
+    }
+    const std::string message = failure_of([] { per_unit_length(kit_stack(), "M10", 100e-6, 25); });
+    EXPECT_NE(message.find("M10"), std::string::npos) << message;
+}
+
+// Passivity
+
+TEST(WirePassive, PaperDefaultsStopOnM7) {
+    const Stack stack = default_stack(asap7());
+    const PerUnitLength values = per_unit_length(stack, "M7", 100e-6, 25);
+    expect_close(values.mutual / values.inductance, 1.26025);
+
+    const std::string message = failure_of([&] { check_passive(values, stack.layer("M7"), 100e-6); });
+    std::cout << message << "\n";
+    for (const char* word : {"M7", "100 um", "1.26025", "19.25", "e^1.5"})
+        EXPECT_NE(message.find(word), std::string::npos) << "no '" << word << "' in: " << message;
+}
+
+TEST(WirePassive, PaperDefaultsStopOnEveryLayer) {
+    const Stack stack = default_stack(asap7());
+    for (const auto& layer : stack.layers) {
+        const std::string message = failure_of([&] { cold_segments(stack, layer.name, 100e-6, 10e-12, 25); });
+        EXPECT_NE(message.find(layer.name), std::string::npos) << message;
+    }
+}
+
+TEST(WirePassive, KitStackPassesEveryLayer) {
+    for (const auto& layer : kit_stack().layers) {
+        for (double length : {100e-6, 2000e-6}) {
+            const PerUnitLength values = per_unit_length(kit_stack(), layer.name, length, 25);
+            std::cout << fmt::format("{} at {:g} um: M/L = {:.4f}\n", layer.name, length * 1e6,
+                                     values.mutual / values.inductance);
+            EXPECT_NO_THROW(check_passive(values, layer, length));
+        }
+    }
+}
+
+TEST(WirePassive, EdgeOfTheCheck) {
+    const LayerStack& layer = kit_stack().layer("M4");
+    PerUnitLength values;
+    values.inductance = 1e-6;
+    values.mutual = 1e-6;
+    EXPECT_THROW(check_passive(values, layer, 100e-6), Error);
+    values.mutual = 1e-6 * (1 - 1e-12);
+    EXPECT_NO_THROW(check_passive(values, layer, 100e-6));
+}
+
+// Segment count
+
+struct Rule {
+    PerUnitLength values;
+    double length;
+    double delay;  // sqrt(L C) l, seconds
+};
+
+Rule m4_rule(double length) {
+    Rule rule;
+    rule.values = per_unit_length(kit_stack(), "M4", length, 25);
+    rule.length = length;
+    const double capacitance = rule.values.ground_capacitance + 2 * rule.values.coupling_capacitance;
+    rule.delay = std::sqrt(rule.values.inductance * capacitance) * length;
+    return rule;
+}
+
+TEST(WireSegments, StepOfTheRule) {
+    const Rule rule = m4_rule(1000e-6);
+    for (int k : {21, 37, 150}) {
+        const double below = 10 * rule.delay / (k - 1e-6);
+        const double above = 10 * rule.delay / (k + 1e-6);
+        std::cout << fmt::format("k = {}: edge {:.6g} ps gives {}, edge {:.6g} ps gives {}\n", k, below * 1e12,
+                                 segment_count(rule.values, rule.length, below), above * 1e12,
+                                 segment_count(rule.values, rule.length, above));
+        EXPECT_EQ(segment_count(rule.values, rule.length, below), k);
+        EXPECT_EQ(segment_count(rule.values, rule.length, above), k + 1);
+    }
+}
+
+TEST(WireSegments, NeverBelowTwenty) {
+    const Rule rule = m4_rule(1000e-6);
+    EXPECT_EQ(segment_count(rule.values, rule.length, 10 * rule.delay / (20 - 1e-6)), 20);
+    EXPECT_EQ(segment_count(rule.values, rule.length, 10 * rule.delay / (20 + 1e-6)), 21);
+    EXPECT_EQ(segment_count(rule.values, rule.length, 10 * rule.delay / (19 - 1e-6)), 20);
+
+    // Check a short line with a slow edge
+    const Rule short_rule = m4_rule(10e-6);
+    EXPECT_LT(10 * short_rule.delay / 20e-12, 1);
+    EXPECT_EQ(segment_count(short_rule.values, short_rule.length, 20e-12), 20);
+}
+
+TEST(WireSegments, BadEdgeOrLengthIsRefused) {
+    const Rule rule = m4_rule(1000e-6);
+    EXPECT_THROW(segment_count(rule.values, rule.length, 0), Error);
+    EXPECT_THROW(segment_count(rule.values, rule.length, -10e-12), Error);
+    EXPECT_THROW(segment_count(rule.values, 0, 10e-12), Error);
+    EXPECT_THROW(segment_count(rule.values, -1e-6, 10e-12), Error);
+}
+
+TEST(WireSegments, ColdSegmentsAddUp) {
+    const double length = 1000e-6;
+    const double edge = 5e-12;
+    const SegmentList list = cold_segments(kit_stack(), "M4", length, edge, 25);
+    const PerUnitLength values = per_unit_length(kit_stack(), "M4", length, 25);
+    EXPECT_EQ(list.layer, "M4");
+    EXPECT_EQ(list.length, length);
+    ASSERT_EQ(static_cast<int>(list.segments.size()), segment_count(values, length, edge));
+    std::cout << "M4 at 1000 um with a 5 ps edge: " << list.segments.size() << " segments\n";
+
+    // Sum each element along the line
+    Segment total;
+    for (const auto& segment : list.segments) {
+        total.resistance += segment.resistance;
+        total.inductance += segment.inductance;
+        total.mutual += segment.mutual;
+        total.ground_capacitance += segment.ground_capacitance;
+        total.coupling_capacitance += segment.coupling_capacitance;
+        EXPECT_EQ(segment.temperature, 25);
+    }
+    expect_close(total.resistance, values.resistance * length, 1e-9);
+    expect_close(total.inductance, values.inductance * length, 1e-9);
+    expect_close(total.mutual, values.mutual * length, 1e-9);
+    expect_close(total.ground_capacitance, values.ground_capacitance * length, 1e-9);
+    expect_close(total.coupling_capacitance, values.coupling_capacitance * length, 1e-9);
+
+    // Check the total resistance by hand (21.1502 ohm/um over 1000 um)
+    expect_close(total.resistance, 21150.1736);
+}
+
+}  // namespace
