@@ -1,11 +1,17 @@
 # Imtide build and checks
 
-BUILD ?= build
+BUILD ?= build/cmake
 JOBS ?= $(shell nproc)
+IMTIDE = $(BUILD)/bin/imtide
+CORNERS = tt ss ff
 PACKAGES = cmake g++ make patch libeigen3-dev libtomlplusplus-dev nlohmann-json3-dev libcli11-dev \
            libfmt-dev libgtest-dev zlib1g-dev libssl-dev ccache gnuplot-nox
 
-.PHONY: deps build unit run test full clean
+# ccache hits across copies of the project, such as the sign-off's fault builds
+export CCACHE_BASEDIR := $(CURDIR)
+export CCACHE_NOHASHDIR := 1
+
+.PHONY: deps build unit studies signoff run test full clean
 
 # Install missing Debian packages
 deps:
@@ -21,7 +27,23 @@ build: deps
 	cmake --build $(BUILD) -j $(JOBS)
 
 unit: build
-	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
+	$(BUILD)/bin/imtide_tests
+
+# Run the CI studies, which fill the simulation cache that the sign-off reads
+studies: build
+	@for corner in $(CORNERS); do \
+	  echo "studies: noise bench at $$corner"; \
+	  $(IMTIDE) bench noise --corner $$corner --run ci-noise-$$corner -j $(JOBS) || exit 1; \
+	done
+
+signoff: studies
+	signoff run signoff/imtide.toml
+
+run: build
+	$(IMTIDE) study --corner tt --layer M7 --length 1000 --driver BUFx4_ASAP7_75t_R --receiver INVx1_ASAP7_75t_R
+
+test: unit signoff
+	@echo "Open items in signoff/pending:"; awk '!/^[[:space:]]*(#|$$)/' signoff/pending
 
 clean:
-	rm -rf $(BUILD)
+	rm -rf build

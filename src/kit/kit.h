@@ -83,6 +83,24 @@ public:
     // no W parameter) with every subcircuit it calls, and returns the path.
     std::string convert_netlist(const Cell& cell, const std::string& folder) const;
 
+    // Logic level of every node of the cell's top subcircuit, from a
+    // switch-level evaluation of its kit netlist with a level on every input
+    // pin. Internal nodes are keyed by their ngspice names relative to an
+    // instance (lower case, e.g. n_m0_d), output pins by their pin names.
+    // A node that only off devices reach, such as the middle of an off stack,
+    // takes the level its leakage settles at, the lowest level beside it
+    // through off nmos or the highest through off pmos.
+    // A fight, a floating node and a missing or extra input level throw.
+    std::map<std::string, bool> node_states(const Cell& cell, const std::map<std::string, bool>& inputs) const;
+
+    // .nodeset lines (0 or vdd) for the internal nodes of one instance. The
+    // second form also sets the nets that the deck connects to the output pins.
+    std::vector<std::string> nodeset_lines(const Cell& cell, const std::string& instance,
+                                           const std::map<std::string, bool>& inputs, double vdd) const;
+    std::vector<std::string> nodeset_lines(const Cell& cell, const std::string& instance,
+                                           const std::map<std::string, bool>& inputs, double vdd,
+                                           const std::map<std::string, std::string>& output_nets) const;
+
 private:
     struct Cache;  // file indexes shared by copies of one Kit
     Cache& cache() const;

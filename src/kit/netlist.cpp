@@ -1,4 +1,5 @@
 // Kit SPICE netlist reading and conversion
+#include <cstdlib>
 #include <cctype>
 #include <fstream>
 #include <sstream>
@@ -111,6 +112,24 @@ std::string called_subckt(const std::string& logical_line) {
 std::string convert_line(const std::string& line, bool in_device) {
     bool device = !line.empty() && (line[0] == 'M' || line[0] == 'm');
     bool continuation = in_device && !line.empty() && line[0] == '+';
+
+    // Raise the extraction's 10 uohm shorts to 1 mohm. Left as they are, they
+    // make the matrix so badly conditioned that the operating point of NAND2x1
+    // (A = B = 0) and MAJx2 fails in Newton, gmin and source stepping alike.
+    if (!line.empty() && (line[0] == 'R' || line[0] == 'r')) {
+        auto words = split(line);
+        if (words.size() >= 4) {
+            char* end = nullptr;
+            const double value = std::strtod(words[3].c_str(), &end);
+            if (end && *end == '\0' && value > 0 && value < kLeastResistance) {
+                std::string raised;
+                for (std::size_t i = 0; i < words.size(); ++i)
+                    raised += (i ? " " : "") + (i == 3 ? std::string("1e-3") : words[i]);
+                return raised;
+            }
+        }
+        return line;
+    }
     if (!device && !continuation) return line;
 
     auto words = split(line);

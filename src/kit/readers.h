@@ -62,6 +62,9 @@ SubcktText read_subckt(const std::string& path, const std::string& name, const S
 std::string called_subckt(const std::string& logical_line);
 
 // One line as ngspice runs it with the BSIM-CMG OSDI model
+// Least resistance a converted netlist keeps, ohm
+inline constexpr double kLeastResistance = 1e-3;
+
 std::string convert_line(const std::string& line, bool in_device);
 
 }  // namespace imtide::kit::detail

@@ -18,9 +18,36 @@ namespace {
 
 namespace fs = std::filesystem;
 
+double number(const toml::node& node, const std::string& where, const std::string& key) {
+    double value = 0;
+    if (node.is_floating_point())
+        value = node.as_floating_point()->get();
+    else if (node.is_integer())
+        value = static_cast<double>(node.as_integer()->get());
+    else
+        throw Error(fmt::format("{}: key {} must be a number", where, key));
+    if (!std::isfinite(value)) throw Error(fmt::format("{}: key {} must be finite, got {}", where, key, value));
+    return value;
+}
+
+double positive_number(const toml::node& node, const std::string& where, const std::string& key) {
+    double value = number(node, where, key);
+    if (value <= 0) throw Error(fmt::format("{}: key {} must be positive, got {}", where, key, value));
+    return value;
+}
+
+// Temperature in C, which may be zero or negative but not at or below absolute zero
+double celsius(const toml::node& node, const std::string& where, const std::string& key) {
+    double value = number(node, where, key);
+    if (value <= -273.15)
+        throw Error(fmt::format("{}: key {} must be above absolute zero (-273.15 C), got {}", where, key, value));
+    return value;
+}
+
 struct GlobalKey {
     const char* key;
     Input Stack::*member;
+    double (*read)(const toml::node&, const std::string&, const std::string&);
 };
 
 struct LayerKey {
@@ -30,14 +57,14 @@ struct LayerKey {
 };
 
 const GlobalKey global_keys[] = {
-    {"permittivity", &Stack::permittivity},
-    {"resistivity_ohm_m", &Stack::resistivity},
-    {"temperature_coefficient_per_c", &Stack::temperature_coefficient},
-    {"metal_conductivity_w_per_m_k", &Stack::metal_conductivity},
-    {"insulator_conductivity_w_per_m_k", &Stack::insulator_conductivity},
-    {"current_density_a_per_m2", &Stack::current_density},
-    {"substrate_temperature_c", &Stack::substrate_temperature},
-    {"via_resistivity_ohm_m", &Stack::via_resistivity},
+    {"permittivity", &Stack::permittivity, positive_number},
+    {"resistivity_ohm_m", &Stack::resistivity, positive_number},
+    {"temperature_coefficient_per_c", &Stack::temperature_coefficient, positive_number},
+    {"metal_conductivity_w_per_m_k", &Stack::metal_conductivity, positive_number},
+    {"insulator_conductivity_w_per_m_k", &Stack::insulator_conductivity, positive_number},
+    {"current_density_a_per_m2", &Stack::current_density, positive_number},
+    {"substrate_temperature_c", &Stack::substrate_temperature, celsius},
+    {"via_resistivity_ohm_m", &Stack::via_resistivity, positive_number},
 };
 
 const LayerKey layer_keys[] = {
@@ -81,20 +108,6 @@ bool is_geometry_key(const std::string& key) {
                                 "technology LEF",
                                 where, key));
     throw Error(fmt::format("{}: unknown key {}", where, key));
-}
-
-double positive_number(const toml::node& node, const std::string& where, const std::string& key) {
-    double value = 0;
-    if (node.is_floating_point())
-        value = node.as_floating_point()->get();
-    else if (node.is_integer())
-        value = static_cast<double>(node.as_integer()->get());
-    else
-        throw Error(fmt::format("{}: key {} must be a number", where, key));
-
-    if (!std::isfinite(value) || value <= 0)
-        throw Error(fmt::format("{}: key {} must be positive, got {}", where, key, value));
-    return value;
 }
 
 void read_layers(const toml::node& node, const std::string& file, Stack& stack) {
@@ -167,7 +180,7 @@ Stack read_stack(const std::string& path, const kit::Kit& kit) {
         if (!known) refuse_key(where, name);
 
         Input& input = stack.*(known->member);
-        input.value = positive_number(node, where, name);
+        input.value = known->read(node, where, name);
         input.source = stack.source;
     }
     return stack;

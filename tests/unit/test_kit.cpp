@@ -16,6 +16,7 @@
 
 #include "common/error.h"
 #include "kit/kit.h"
+#include "kit/readers.h"
 
 namespace fs = std::filesystem;
 using namespace imtide::kit;
@@ -539,4 +540,15 @@ TEST_F(SmallKit, CellMissingFromLefFails) {
 TEST_F(SmallKit, PortWithoutPinFails) {
     Kit kit = Kit::open("asap7");
     EXPECT_ERROR_NAMING(kit.cell("NOPINx1_ASAP7_75t_R"), "NOPINx1_ASAP7_75t_R", "Y");
+}
+
+// Extraction shorts below 1 mohm are raised to it; other lines keep their values
+TEST(KitNetlist, TinyResistorsRaised) {
+    using imtide::kit::detail::convert_line;
+    EXPECT_EQ(convert_line("r16 1 7 1e-05 $l=2e-09 $X=0.054", false), "r16 1 7 1e-3 $l=2e-09 $X=0.054");
+    EXPECT_EQ(convert_line("r17 1 7 0.00099 $l=2e-09", false), "r17 1 7 1e-3 $l=2e-09");
+    EXPECT_EQ(convert_line("r18 1 7 0.001 $l=2e-09", false), "r18 1 7 0.001 $l=2e-09");
+    EXPECT_EQ(convert_line("r19 1 7 14.6259 $w=2.1e-08", false), "r19 1 7 14.6259 $w=2.1e-08");
+    EXPECT_EQ(convert_line("c1 1 vss 0.00868151f", false), "c1 1 vss 0.00868151f");
+    std::cout << "1e-05 and 0.00099 ohm raised to 1e-3; 0.001 and 14.6 ohm kept\n";
 }

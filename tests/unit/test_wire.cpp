@@ -163,6 +163,9 @@ TEST(WireStack, BadFilesAreRefused) {
         {"bad_string_value.toml", {"line 2", "permittivity", "number"}},
         {"bad_layer_m10.toml", {"line 2", "layers.M10", "M1 to M9"}},
         {"bad_syntax.toml", {"line 2", "syntax"}},
+        {"bad_substrate_absolute_zero.toml", {"line 2", "substrate_temperature_c", "absolute zero", "-273.15"}},
+        {"bad_substrate_below_absolute_zero.toml", {"line 2", "substrate_temperature_c", "absolute zero", "-300"}},
+        {"bad_substrate_string.toml", {"line 2", "substrate_temperature_c", "number"}},
     };
     for (const auto& bad : cases) {
         const std::string relative = std::string("tests/cases/stacks/") + bad.file;
@@ -170,6 +173,21 @@ TEST(WireStack, BadFilesAreRefused) {
         std::cout << bad.file << ": " << message << "\n";
         EXPECT_NE(message.find(relative), std::string::npos) << message;
         for (const char* word : bad.words) EXPECT_NE(message.find(word), std::string::npos) << message;
+    }
+}
+
+TEST(WireStack, SubstrateAtOrBelowZeroCelsius) {
+    // The ff corner runs at 0 C, and any temperature above absolute zero is read
+    const std::vector<std::pair<const char*, double>> cases = {
+        {"substrate_zero_c.toml", 0.0},
+        {"substrate_near_absolute_zero.toml", -273.1},
+    };
+    for (const auto& [file, expected] : cases) {
+        const std::string relative = std::string("tests/cases/stacks/") + file;
+        const Stack stack = read_stack(root + "/" + relative, asap7());
+        std::cout << file << ": substrate at " << stack.substrate_temperature.value << " C\n";
+        EXPECT_EQ(stack.substrate_temperature.value, expected) << file;
+        EXPECT_EQ(stack.substrate_temperature.source, "stack file " + relative);
     }
 }
 

@@ -1,0 +1,175 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in
+it and who were given only the requirements and the plan. Each row below is a
+fault that they showed with a concrete case, worked with the kit's numbers or a
+short ngspice run. Later rows come from a second review of the plan and from
+the project's own measurements, and carry the run that showed them.
+
+A part that is not built yet is marked so, and its case stands on
+``signoff/pending`` until the part lands with its covering test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - With the paper's thickness on ASAP7 widths, equation 15 gives a mutual
+       inductance above the self inductance on every layer (M/L is 1.06 on M4
+       and 1.18 on M7 at 1000 um). The inductance matrix is not passive and
+       ngspice stops with "Timestep too small".
+     - serious
+     - ``check_passive`` stops every net whose L - M is not positive and names
+       the layer and (w + t)/(w + s). ASAP7 studies read the stack file
+       ``tests/cases/stacks/asap7_kit.toml`` (t = h = 2 w), where M/L is 0.86
+       to 0.91.
+     - ``WirePassive.*`` (the paper's defaults on M7 at 100 um stop, the stack
+       file passes on M1 to M9); ``WireStack.ResistanceAgainstPlatform``
+   * - 2
+     - In a ``.control`` loop a point with k = 1.17 printed "Timestep too
+       small" and "aborted", then a peak from the cut waveform. The next point
+       ran and ngspice exited 0, so a rule based on the exit status kept the
+       value.
+     - serious
+     - Each point is framed by tagged echo lines and echoes its last time
+       point. A point fails on "aborted" inside its block, on stopping short
+       of its stop time, on an error line, on a missing or non-numeric
+       measure, or on a non-zero exit.
+     - ``SpiceRunner.AbortedPointInsideLoopFails`` and the other runner tests
+   * - 3
+     - Opposite-direction crosstalk on 1000 um of M7 with INVx1 drivers: a
+       late aggressor pulls the settled victim back through 50 %, so the
+       stage delay grows with skew without end and the SDF max is set by
+       where the sweep stops.
+     - serious
+     - Not built yet (crosstalk stages). The rule is fixed: the glitch is
+       checked first, and a crossing of the receiver threshold is a functional
+       noise failure with no delay. The stack file lowers Cc/Cg from about 100
+       to 2.8.
+     - not built yet
+   * - 4
+     - Grounding Cc with factor 2 (max) or 0 (min) and a pin-to-pin SDF missed
+       whole stages by 14 to 32 % (max) and 18 to 84 % (min), because the
+       Miller shift at the driver pin was lost.
+     - serious
+     - Not built yet. The SDF will carry the driver's IOPATH and the
+       INTERCONNECT delay, both as (min::max) from the same stage runs, the
+       receiver slew goes in with ``set_assigned_transition``, and the SPEF is
+       read with factor 1.
+     - not built yet (path bench, 10 % on every path)
+   * - 5
+     - A transposed Pade matrix makes every fit unstable, so every point fails
+       with no value and a sign-off that counts a crash as no catch would not
+       see the fault.
+     - serious
+     - The noise bench prints the count of unstable fits as a figure, and the
+       sign-off holds it to zero.
+     - ``noise_unstable_fits`` row; the fault entry lands with the fault
+       patches
+   * - 6
+     - If INVx1 misses its bound and is left out, Yosys cannot map and the
+       path netlists name a missing cell.
+     - serious
+     - Not built yet (Liberty). INVx2 joins the library, and path netlists
+       are built from the cells written.
+     - not built yet
+   * - 7
+     - A coupled point takes 0.4 to 0.8 s with cells, and 1.7 to 47 s as a
+       linear ladder with a 1 ps step and a stop at five Elmore delays.
+     - serious
+     - A noise transient stops at three times the analytical peak time plus
+       the edge, its largest step is a twentieth of the edge, n uses the
+       driver's unloaded edge, and CI runs a fixed sample.
+     - the timing report in ``reports/``; CI time on two cores
+   * - 8
+     - The Liberty stage was priced at the kit's 7 x 7 grid and 0.05 s a
+       point, but AOI22x1 and XOR2x1 take 0.23 and 0.28 s a point.
+     - serious
+     - Not built yet. CI characterises a fixed sample of five cells and the
+       full library runs with ``make full``.
+     - not built yet
+   * - 9
+     - A fault's copied CMake folder still built into the original folder, so
+       the patched copy ran unpatched code.
+     - serious
+     - The CMake folder is ``build/cmake``. A fault build removes it and
+       configures afresh in its copy, with ccache (``CCACHE_BASEDIR`` is the
+       project root). Deck hashes use root-relative paths, so the copy reads
+       the same simulation cache.
+     - ``SpiceCache.KeyIgnoresProjectRootAndFollowsIncludes``; the sign-off ``faults`` check once the fault patches
+       land
+   * - 10
+     - At the paper's current density the heated-versus-cold peak noise moves
+       by 0.1 to 0.3 mV on a 2000 um line, under the 1 mV floor.
+     - serious
+     - Not built yet (self-heating). See row 17 for the density list.
+     - not built yet
+   * - 11
+     - Exchanging T_avg and T_max on a 2000 um line changes each segment
+       resistance by only 1.5e-5 relative.
+     - minor
+     - Not built yet. A unit test will check R1 < R2 on the heated line and
+       every segment against equations 19 to 21 at 1e-9.
+     - not built yet
+   * - 12
+     - A MAJx2 deck that needed ``noopiter`` to find its operating point ran
+       for over 10 minutes.
+     - minor
+     - Every deck sets its operating point with ``.nodeset`` from the logic
+       state of each node, found by switch-level evaluation of the kit
+       netlist, and bounds its transient by count.
+     - ``Logic.OperatingPointEveryCellKind``
+   * - 13
+     - Second review, case 1. The aggressor skew window starts at the quiet
+       victim's far-end 10 % point, so a leading aggressor that gives the
+       least same-direction delay is never tried and the SDF min is too long
+       for hold.
+     - serious
+     - Not built yet. The rule: the sweep starts at least one glitch peak
+       time before the victim's far-end 10 % point, and is extended whenever
+       the extreme delay falls on its first or last skew.
+     - not built yet
+   * - 14
+     - Second review, case 2. With opposite switching the victim crosses 50 %
+       more than once, and a first-crossing measure hides the crosstalk.
+     - serious
+     - Not built yet. The rule: maximum delay is the last 50 % crossing and
+       minimum delay the first, at the receiver pin and at the path endpoint,
+       in the stage and the path decks.
+     - not built yet
+   * - 15
+     - Second review, case 3. Wires stayed at the 105 C substrate temperature
+       in every corner, so at ff (0 C) a cold line's resistance was 1.45 times
+       its 0 C value.
+     - serious
+     - A cold wire takes the corner's temperature from its Liberty header
+       unless one is stated, and the report names the value and its source.
+       The paper's Table 2 re-run keeps 105 C.
+     - ``Noise.WireTemperatureFollowsCorner``; the noise report header
+   * - 16
+     - Second review, case 4. The noise gate took the worst error over the
+       driver models written, and a model is written only when it passes, so
+       the gate could not fail. A refit under the dropped-Cc fault would list
+       every cell and pass.
+     - serious
+     - The bench judges every sample driver except those that the committed
+       pending list names, fails when none is left, and counts a listed driver
+       that now meets the bounds as a stale row (bound 0). No run writes the
+       pending list.
+     - ``noise_cells_judged`` and ``noise_stale_pending`` rows
+   * - 17
+     - Second review, case 5. The noise shift grows with J squared, so the
+       highest listed density, 4e10 A/m^2, gives about 1.6 mV on the 2000 um
+       M4 line, under five times the 1 mV floor. The noise half of the proof
+       is never judged.
+     - serious
+     - Not built yet. The rule: the density list reaches 8e10 A/m^2 (about
+       6.5 mV on that line), the runaway check stands, and each layer class
+       needs one judged noise shift and one judged delay shift.
+     - not built yet

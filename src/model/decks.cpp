@@ -1,0 +1,293 @@
+// Deck writers for the noise study
+#include "model/decks.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <set>
+
+#include <fmt/format.h>
+
+#include "common/error.h"
+
+namespace imtide::model {
+
+std::string number(double value) { return fmt::format("{:.9g}", value); }
+
+double printed(double value) { return std::stod(number(value)); }
+
+std::string edge_name(Edge edge) { return edge == Edge::rise ? "rise" : "fall"; }
+
+Edge edge_from_name(const std::string& name) {
+    if (name == "rise") return Edge::rise;
+    if (name == "fall") return Edge::fall;
+    throw Error(fmt::format("unknown edge '{}' (rise or fall)", name));
+}
+
+namespace {
+
+std::vector<std::string> input_pins(const kit::Cell& cell) {
+    std::vector<std::string> pins;
+    for (const kit::Pin& pin : cell.pins)
+        if (pin.direction == "INPUT" && pin.use == "SIGNAL") pins.push_back(pin.name);
+    return pins;
+}
+
+bool output_level(const Setting& setting, const CellUse& use, bool input) {
+    std::map<std::string, bool> levels = use.side;
+    levels[use.input] = input;
+    std::map<std::string, bool> states = setting.kit.node_states(use.cell, levels);
+    auto found = states.find(use.output);
+    if (found == states.end())
+        throw Error(fmt::format("logic evaluation of {} gives no level for its output {}", use.cell.name, use.output));
+    return found->second;
+}
+
+}  // namespace
+
+CellUse use_cell(const Setting& setting, const std::string& name, const std::string& input) {
+    CellUse use;
+    use.cell = setting.kit.cell(name);
+    use.netlist = setting.kit.convert_netlist(use.cell, setting.build + "/netlists/" + use.cell.flavour);
+
+    std::vector<std::string> outputs;
+    for (const kit::Pin& pin : use.cell.pins)
+        if (pin.direction == "OUTPUT" && pin.use == "SIGNAL") outputs.push_back(pin.name);
+    if (outputs.size() != 1) throw Error(fmt::format("{} has {} output pins; the study takes cells with one", name, outputs.size()));
+    use.output = outputs.front();
+
+    std::vector<std::string> inputs = input_pins(use.cell);
+    if (inputs.empty()) throw Error(fmt::format("{} has no input pin", name));
+    use.input = input.empty() ? inputs.front() : input;
+    if (std::find(inputs.begin(), inputs.end(), use.input) == inputs.end())
+        throw Error(fmt::format("{} has no input pin {}", name, use.input));
+
+    // Try side states in binary order until the output follows the switching input
+    std::vector<std::string> others;
+    for (const std::string& pin : inputs)
+        if (pin != use.input) others.push_back(pin);
+    for (unsigned code = 0; code < (1u << others.size()); ++code) {
+        use.side.clear();
+        for (size_t bit = 0; bit < others.size(); ++bit) use.side[others[bit]] = (code >> bit) & 1u;
+        bool low = output_level(setting, use, false), high = output_level(setting, use, true);
+        if (low != high) {
+            use.inverting = high == false;
+            return use;
+        }
+    }
+    throw Error(fmt::format("no side state of {} lets its output follow input {}", name, use.input));
+}
+
+bool input_for_output(const CellUse& use, bool output) { return use.inverting ? !output : output; }
+
+std::string instance_line(const CellUse& use, const std::string& instance, const std::map<std::string, std::string>& nodes) {
+    std::string line = instance;
+    for (const std::string& port : use.cell.ports) {
+        std::string node;
+        if (port == "VSS") node = "0";
+        else if (port == "VDD") node = "vdd";
+        else if (auto found = nodes.find(port); found != nodes.end()) node = found->second;
+        else if (auto side = use.side.find(port); side != use.side.end()) node = side->second ? "vdd" : "0";
+        else throw Error(fmt::format("instance {} of {} leaves port {} unconnected", instance, use.cell.name, port));
+        line += " " + node;
+    }
+    return line + " " + use.cell.name;
+}
+
+std::vector<std::string> cell_nodeset(const Setting& setting, const CellUse& use, const std::string& instance,
+                                      bool input_level, double vdd) {
+    std::map<std::string, bool> levels = use.side;
+    levels[use.input] = input_level;
+    return setting.kit.nodeset_lines(use.cell, instance, levels, vdd);
+}
+
+LadderText ladder_text(const wire::SegmentList& line) {
+    const int n = static_cast<int>(line.segments.size());
+    if (n < 1) throw Error(fmt::format("ladder on {} has no segments", line.layer));
+    const wire::Segment& first = line.segments.front();
+
+    // Group segments by resistance; the other values must be the same on every segment
+    LadderText text;
+    std::vector<double> groups;
+    std::vector<int> group_of;
+    for (const wire::Segment& segment : line.segments) {
+        if (segment.inductance != first.inductance || segment.mutual != first.mutual ||
+            segment.ground_capacitance != first.ground_capacitance || segment.coupling_capacitance != first.coupling_capacitance)
+            throw Error(fmt::format("ladder on {}: L, M, Cg and Cc must be equal on every segment", line.layer));
+        auto found = std::find(groups.begin(), groups.end(), segment.resistance);
+        if (found == groups.end()) {
+            groups.push_back(segment.resistance);
+            group_of.push_back(static_cast<int>(groups.size()) - 1);
+        } else {
+            group_of.push_back(static_cast<int>(found - groups.begin()));
+        }
+    }
+    if (!(first.inductance > first.mutual))
+        throw Error(fmt::format("ladder on {}: segment L {:g} H is not above M {:g} H", line.layer, first.inductance, first.mutual));
+
+    text.topology = fmt::format("n{}", n);
+    for (int group : group_of) text.topology += fmt::format("_{}", group);
+    for (size_t group = 0; group < groups.size(); ++group) text.params.emplace_back(fmt::format("rseg{}", group), groups[group]);
+    text.params.emplace_back("lseg", first.inductance);
+    text.params.emplace_back("kseg", first.mutual / first.inductance);
+    text.params.emplace_back("cgseg", first.ground_capacitance);
+    text.params.emplace_back("ccseg", first.coupling_capacitance);
+
+    // Write each segment of both lines
+    std::string& out = text.elements;
+    for (int k = 1; k <= n; ++k) {
+        const std::string r = fmt::format("{{rseg{}}}", group_of[k - 1]);
+        out += fmt::format("ra{0} a{1} am{0} {2}\nla{0} am{0} a{0} {{lseg}}\n", k, k - 1, r);
+        out += fmt::format("rv{0} v{1} vm{0} {2}\nlv{0} vm{0} v{0} {{lseg}}\n", k, k - 1, r);
+        out += fmt::format("kl{0} la{0} lv{0} {{kseg}}\n", k);
+        out += fmt::format("cga{0} a{0} 0 {{cgseg}}\ncgv{0} v{0} 0 {{cgseg}}\ncc{0} a{0} v{0} {{ccseg}}\n", k);
+    }
+    return text;
+}
+
+std::vector<std::string> runner_init(const Setting& setting) {
+    const char* pdk = std::getenv("PDK_ROOT");
+    if (!pdk) throw Error("PDK_ROOT is not set");
+    // The fallback once ran a MAJx2 operating point for over ten minutes; a
+    // miss now fails the point at once.
+    return {fmt::format("osdi {}/asap7/models/osdi/bsimcmg.osdi", pdk), "optran 1 1 1 0 0 0"};
+}
+
+std::map<std::string, std::string> corner_fields(const kit::Corner& corner, const std::vector<std::string>& netlists) {
+    std::set<std::string> unique(netlists.begin(), netlists.end());
+    std::string includes;
+    for (const std::string& path : unique) includes += ".include \"" + path + "\"\n";
+    if (!includes.empty()) includes.pop_back();
+    return {{"model_file", corner.model_file},
+            {"netlists", includes},
+            {"temperature", number(corner.header.temperature)},
+            {"vdd", number(corner.header.voltage)}};
+}
+
+namespace {
+
+std::string params_line(const std::vector<std::pair<std::string, double>>& params) {
+    std::string line;
+    for (const auto& [name, value] : params) line += (line.empty() ? "" : " ") + name + "=" + number(value);
+    return line;
+}
+
+std::string join_lines(const std::vector<std::string>& lines) {
+    std::string text;
+    for (const std::string& line : lines) text += line + "\n";
+    if (!text.empty()) text.pop_back();
+    return text;
+}
+
+}  // namespace
+
+spice::Deck noise_deck(const Setting& setting, const NoiseDeckSpec& spec) {
+    if (spec.cases.empty()) throw Error(fmt::format("noise deck {} has no points", spec.title));
+    const double vdd = spec.corner.header.voltage;
+    const bool wire_high_after = spec.edge == Edge::rise;
+    const bool victim_level = !wire_high_after;   // the rail the aggressor leaves
+    const int n = static_cast<int>(spec.cases.front().line.segments.size());
+
+    LadderText ladder = ladder_text(spec.cases.front().line);
+    for (const NoiseCase& point : spec.cases)
+        if (ladder_text(point.line).topology != ladder.topology)
+            throw Error(fmt::format("noise deck {}: point {} has another topology", spec.title, point.tag));
+
+    // Input ramp of the aggressor driver, 10 to 90 % slew stretched to a full ramp
+    const bool input_after = input_for_output(spec.driver, wire_high_after);
+    const double ramp = spec.input_slew / 0.8;
+    const bool victim_input = input_for_output(spec.driver, victim_level);
+
+    // Instances and their operating point
+    std::vector<std::string> nodeset;
+    auto level = [&](bool high) { return number(high ? vdd : 0.0); };
+    std::string aggressor = instance_line(spec.driver, "xagg", {{spec.driver.input, "agg_in"}, {spec.driver.output, "a0"}});
+    std::string victim = fmt::format("vvic_in vic_in 0 {}\n", level(victim_input)) +
+                         instance_line(spec.driver, "xvic", {{spec.driver.input, "vic_in"}, {spec.driver.output, "v0"}});
+    for (const std::string& line : cell_nodeset(setting, spec.driver, "xagg", !input_after, vdd)) nodeset.push_back(line);
+    for (const std::string& line : cell_nodeset(setting, spec.driver, "xvic", victim_input, vdd)) nodeset.push_back(line);
+
+    const bool receiver_in_aggressor = !wire_high_after, receiver_in_victim = victim_level;
+    std::string receivers =
+        instance_line(spec.receiver, "xrecv_agg", {{spec.receiver.input, fmt::format("a{}", n)}, {spec.receiver.output, "agg_out"}}) + "\n" +
+        instance_line(spec.receiver, "xrecv_vic", {{spec.receiver.input, fmt::format("v{}", n)}, {spec.receiver.output, "vic_out"}});
+    for (const std::string& line : cell_nodeset(setting, spec.receiver, "xrecv_agg", receiver_in_aggressor, vdd)) nodeset.push_back(line);
+    for (const std::string& line : cell_nodeset(setting, spec.receiver, "xrecv_vic", receiver_in_victim, vdd)) nodeset.push_back(line);
+
+    // Wire nodes start at their lines' levels
+    std::string wire_nodes = ".nodeset";
+    for (int k = 0; k <= n; ++k) {
+        wire_nodes += fmt::format(" v(a{0})={1} v(v{0})={2}", k, level(!wire_high_after), level(victim_level));
+        if (k > 0) wire_nodes += fmt::format(" v(am{0})={1} v(vm{0})={2}", k, level(!wire_high_after), level(victim_level));
+    }
+    nodeset.push_back(wire_nodes);
+
+    std::map<std::string, std::string> fields = corner_fields(spec.corner, {spec.driver.netlist, spec.receiver.netlist});
+    fields["title"] = spec.title;
+    fields["segments"] = std::to_string(n);
+    fields["params"] = params_line(ladder.params);
+    fields["input_from"] = level(!input_after);
+    fields["input_to"] = level(input_after);
+    fields["input_start"] = number(spec.input_start);
+    fields["input_end"] = number(spec.input_start + ramp);
+    fields["aggressor"] = aggressor;
+    fields["victim"] = victim;
+    fields["ladder"] = ladder.elements.substr(0, ladder.elements.size() - 1);
+    fields["receivers"] = receivers;
+    fields["nodeset"] = join_lines(nodeset);
+
+    spice::Deck deck;
+    deck.name = spec.title;
+    deck.netlist = spice::render(setting.templates + "/coupled_ladder.sp", fields);
+
+    // One point per line: its values, a bounded transient and the measures
+    const double threshold = vdd * spec.corner.header.input_threshold_rise / 100.0;
+    const std::string far = fmt::format("v(v{})", n);
+    for (const NoiseCase& point : spec.cases) {
+        spice::Point p;
+        p.tag = point.tag;
+        p.params = ladder_text(point.line).params;
+        p.analysis = fmt::format("tran {} {} 0 {}", number(point.max_step), number(point.stop_time), number(point.max_step));
+        p.stop_time = printed(point.stop_time);
+        p.measures = {fmt::format("meas tran tin when v(agg_in)={} cross=1", number(threshold)),
+                      fmt::format("meas tran vpeak {} {}", victim_level ? "min" : "max", far),
+                      fmt::format("meas tran tpeak {} {}", victim_level ? "min_at" : "max_at", far)};
+        p.expected = {"tin", "vpeak", "tpeak"};
+        deck.points.push_back(p);
+    }
+    return deck;
+}
+
+spice::Deck linear_deck(const Setting& setting, const LinearSpec& spec) {
+    LadderText ladder = ladder_text(spec.line);
+    std::vector<std::pair<std::string, double>> params = ladder.params;
+    params.emplace_back("rth", spec.source_resistance);
+    params.emplace_back("rd", spec.holding_resistance);
+    params.emplace_back("cf", spec.far_capacitance);
+
+    std::map<std::string, std::string> fields;
+    fields["title"] = spec.title;
+    fields["params"] = params_line(params);
+    fields["ramp_start"] = number(spec.ramp_start);
+    fields["ramp_end"] = number(spec.ramp_start + spec.edge);
+    fields["swing"] = number(spec.swing);
+    fields["ladder"] = ladder.elements.substr(0, ladder.elements.size() - 1);
+    fields["segments"] = std::to_string(spec.line.segments.size());
+
+    spice::Deck deck;
+    deck.name = spec.title;
+    deck.netlist = spice::render(setting.templates + "/linear_ladder.sp", fields);
+
+    const std::string far = fmt::format("v(v{})", spec.line.segments.size());
+    spice::Point p;
+    p.tag = "linear";
+    p.analysis = fmt::format("tran {} {} 0 {}", number(spec.max_step), number(spec.stop_time), number(spec.max_step));
+    p.stop_time = printed(spec.stop_time);
+    p.measures = {fmt::format("meas tran vpeak {} {}", spec.swing > 0 ? "max" : "min", far),
+                  fmt::format("meas tran tpeak {} {}", spec.swing > 0 ? "max_at" : "min_at", far)};
+    p.expected = {"vpeak", "tpeak"};
+    deck.points.push_back(p);
+    return deck;
+}
+
+}  // namespace imtide::model

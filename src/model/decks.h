@@ -1,0 +1,105 @@
+// Deck writers for the noise study
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "kit/kit.h"
+#include "spice/spice.h"
+#include "wire/wire.h"
+
+namespace imtide::model {
+
+// Where decks and converted netlists live
+struct Setting {
+    kit::Kit kit;
+    std::string root;       // project root
+    std::string build;      // build folder
+    std::string templates;  // templates folder
+};
+
+// A kit cell in a deck: one switching input and the levels of the others
+struct CellUse {
+    kit::Cell cell;
+    std::string netlist;    // converted netlist
+    std::string input;      // switching (or driven) input pin
+    std::map<std::string, bool> side;  // levels of the other inputs
+    std::string output;
+    bool inverting = false; // output falls when the input rises
+};
+
+// Resolves a cell, converts its netlist for the corner's runs, picks its
+// switching input (the first input pin, or the one given) and side levels that
+// make the output follow it, and finds its sense by logic evaluation
+CellUse use_cell(const Setting& setting, const std::string& name, const std::string& input = "");
+
+// Input level that puts the output at the given level
+bool input_for_output(const CellUse& use, bool output);
+
+// Instance line with VSS on 0 and VDD on vdd
+std::string instance_line(const CellUse& use, const std::string& instance, const std::map<std::string, std::string>& nodes);
+
+// .nodeset lines for the cell's own nodes, and the logic level of its output
+std::vector<std::string> cell_nodeset(const Setting& setting, const CellUse& use, const std::string& instance,
+                                      bool input_level, double vdd);
+
+enum class Edge { rise, fall };   // of the aggressor's wire; the victim sits at the rail it leaves
+std::string edge_name(Edge edge);
+Edge edge_from_name(const std::string& name);
+
+// Ladder elements shared by the coupled and the linear deck. Segments that
+// share a resistance share a parameter; L, M, Cg and Cc are one parameter each.
+struct LadderText {
+    std::string elements;
+    std::string topology;   // segment count and resistance groups
+    std::vector<std::pair<std::string, double>> params;
+};
+LadderText ladder_text(const wire::SegmentList& line);
+
+// One point of a coupled-ladder deck
+struct NoiseCase {
+    std::string tag;
+    wire::SegmentList line;
+    double stop_time = 0;
+    double max_step = 0;
+};
+
+struct NoiseDeckSpec {
+    std::string title;
+    kit::Corner corner;
+    CellUse driver;       // aggressor and victim driver
+    CellUse receiver;     // at both far ends
+    Edge edge = Edge::rise;
+    double input_slew = 0;    // stimulus 10 to 90 % slew
+    double input_start = 0;   // ramp start
+    std::vector<NoiseCase> cases;  // all with one topology
+};
+
+// Coupled ladder with cells. Each point measures tin (driver input at its
+// delay threshold), vpeak and tpeak (extremum of the victim far end).
+spice::Deck noise_deck(const Setting& setting, const NoiseDeckSpec& spec);
+
+// Linear ladder of the analytical model itself, one point
+struct LinearSpec {
+    std::string title;
+    wire::SegmentList line;
+    double source_resistance = 0, holding_resistance = 0, far_capacitance = 0;
+    double swing = 0, edge = 0, ramp_start = 0;
+    double stop_time = 0, max_step = 0;
+};
+spice::Deck linear_deck(const Setting& setting, const LinearSpec& spec);
+
+// .spiceinit lines of every ASAP7 run: the BSIM-CMG library, and no
+// transient fallback for an operating point that Newton and stepping miss
+std::vector<std::string> runner_init(const Setting& setting);
+
+// Shorthand for the fields that every cell deck shares
+std::map<std::string, std::string> corner_fields(const kit::Corner& corner, const std::vector<std::string>& netlists);
+
+std::string number(double value);   // %.9g
+
+// A time as the deck prints it, so that the runner's stop check compares like with like
+double printed(double value);
+
+}  // namespace imtide::model

@@ -1,0 +1,2 @@
+# Substrate at absolute zero
+substrate_temperature_c = -273.15

@@ -1,0 +1,2 @@
+# Substrate below absolute zero
+substrate_temperature_c = -300

@@ -1,0 +1,2 @@
+# Substrate temperature given as text
+substrate_temperature_c = "cold"

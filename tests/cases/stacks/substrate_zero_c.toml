@@ -1,0 +1,2 @@
+# Substrate at 0 C, the temperature of the ff corner
+substrate_temperature_c = 0
