@@ -9,6 +9,7 @@
 
 #include "common/error.h"
 #include "model/noise.h"
+#include "model/study.h"
 #include "model/timing.h"
 
 namespace fs = std::filesystem;
@@ -57,9 +58,26 @@ int main(int argc, char** argv) {
     timing->add_option("--stack", timing_options.stack, "Stack file");
     timing->add_option("--sample", timing_options.sample, "Noise sample file whose ladders are estimated");
 
+    // Single-net study
+    CLI::App* study = app.add_subcommand("study", "Analytical and ngspice glitch of one coupled net, with its inputs");
+    model::StudyOptions study_options;
+    double length_um = 1000;
+    study->add_option("--corner", study_options.corner, "Corner (tt, ss or ff)");
+    study->add_option("--layer", study_options.layer, "Metal layer");
+    study->add_option("--length", length_um, "Line length in um");
+    study->add_option("--driver", study_options.driver, "Driver cell");
+    study->add_option("--receiver", study_options.receiver, "Receiver cell");
+    study->add_option("--stack", study_options.stack, "Stack file");
+    study->add_option("--run", study_options.run, "Report folder under build/reports");
+    study->add_option("-j,--jobs", study_options.jobs, "ngspice workers (default: the core count)");
+
     CLI11_PARSE(app, argc, argv);
 
     try {
+        if (study->parsed()) {
+            study_options.length = length_um * 1e-6;
+            return model::noise_study(project_setting(), study_options);
+        }
         if (noise->parsed()) {
             model::Setting setting = project_setting();
             model::NoiseSample sample = model::read_noise_sample(sample_path, setting.root);

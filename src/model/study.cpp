@@ -1,0 +1,172 @@
+// Single-net noise study
+#include "model/study.h"
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+
+#include <fmt/format.h>
+#include <nlohmann/json.hpp>
+
+#include "common/error.h"
+#include "model/driver.h"
+#include "model/noise.h"
+
+namespace fs = std::filesystem;
+
+namespace imtide::model {
+
+namespace {
+
+std::string input_row(const std::string& name, const wire::Input& input, double scale, const std::string& unit) {
+    return fmt::format("| {} | {:.6g} {} | {} |\n", name, input.value * scale, unit, input.source);
+}
+
+// Fitted terms of one arc from the driver models of a noise bench run, if that arc passed
+std::optional<DriverTerms> fitted_terms(const std::string& path, const std::string& driver, Edge edge) {
+    std::ifstream in(path);
+    if (!in) return std::nullopt;
+    nlohmann::json models;
+    try {
+        in >> models;
+    } catch (const nlohmann::json::exception& error) {
+        throw Error(fmt::format("{}: {}", path, error.what()));
+    }
+    const auto& drivers = models.at("drivers");
+    if (!drivers.contains(driver) || !drivers.at(driver).contains(edge_name(edge))) return std::nullopt;
+    const auto& terms = drivers.at(driver).at(edge_name(edge));
+    DriverTerms found;
+    found.source_resistance = terms.at("source_resistance_ohm").get<double>();
+    found.edge = terms.at("edge_ps").get<double>() * 1e-12;
+    found.start = terms.at("start_ps").get<double>() * 1e-12;
+    found.holding_resistance = terms.at("holding_resistance_ohm").get<double>();
+    if (terms.contains("time_scale")) found.time_scale = terms.at("time_scale").get<double>();
+    return found;
+}
+
+}  // namespace
+
+int noise_study(const Setting& setting, const StudyOptions& options) {
+    const NoiseSample sample = read_noise_sample(options.sample, setting.root);
+    const kit::Corner corner = setting.kit.corner(options.corner);
+    const double vdd = corner.header.voltage;
+    const wire::Stack stack = wire::read_stack((fs::path(setting.root) / options.stack).string(), setting.kit);
+    const wire::LayerStack& layer = stack.layer(options.layer);
+    const WireTemperature temperature = wire_temperature(corner, std::nullopt);
+
+    // Wire values at the corner's temperature
+    wire::PerUnitLength values = wire::per_unit_length(stack, options.layer, options.length, temperature.value);
+    wire::check_passive(values, layer, options.length);
+
+    // Characterise the driver and the receiver
+    spice::RunnerOptions runner;
+    runner.root = setting.root;
+    runner.build = setting.build;
+    runner.jobs = options.jobs;
+    runner.init = runner_init(setting);
+    runner.label = "study";
+    CellUse driver = use_cell(setting, options.driver), receiver = use_cell(setting, options.receiver);
+    Characterization figures = characterize(setting, corner, {driver, receiver}, sample.input_slew, runner);
+    for (const std::string& failure : figures.failures) std::cerr << "study: failed " << failure << "\n";
+    if (!figures.failures.empty()) throw Error("study: start runs failed, so the net cannot be judged");
+    const double far_capacitance = figures.cells.at(receiver.cell.name).pin_capacitance;
+
+    // Ladder runs of both edges and the model's figures
+    std::ostringstream md;
+    const std::string models = fmt::format("{}/models/drivers_{}.json", setting.build, corner.name);
+    struct Row {
+        Edge edge;
+        wire::SegmentList line;
+        DriverTerms terms;
+        std::string terms_source;
+        Prediction model;
+        double peak = 0, time = 0;
+    };
+    std::vector<Row> rows;
+    std::vector<spice::Deck> decks;
+    const double input_start = 10e-12, ramp = sample.input_slew / 0.8;
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+        Row row;
+        row.edge = edge;
+        const StartRuns& runs = figures.cells.at(driver.cell.name).runs(edge);
+        const double line_edge = std::min(sample.input_slew, runs.unloaded_slew);
+        row.line = wire::cold_segments(stack, options.layer, options.length, line_edge, temperature.value);
+        const DriverTerms start = start_terms(runs, vdd);
+        Prediction guess = predict(row.line, start, far_capacitance, vdd, sample.model);
+        if (!guess.stable) throw Error(fmt::format("study: start terms give an unstable model ({})", guess.reason));
+
+        if (std::optional<DriverTerms> fitted = fitted_terms(models, driver.cell.name, edge)) {
+            row.terms = *fitted;
+            row.terms_source = "fitted, " + models;
+        } else {
+            row.terms = start;
+            row.terms_source = "start values from the cell's own runs (no fitted arc in " + models + ")";
+        }
+        row.model = predict(row.line, row.terms, far_capacitance, vdd, sample.model);
+
+        NoiseDeckSpec spec;
+        spec.title = fmt::format("study_{}_{}_{}_{}", driver.cell.name, corner.name, edge_name(edge), options.layer);
+        spec.corner = corner;
+        spec.driver = driver;
+        spec.receiver = receiver;
+        spec.edge = edge;
+        spec.input_slew = sample.input_slew;
+        spec.input_start = input_start;
+        const double stop = input_start + ramp + 3 * std::max(guess.time, 0.0) + line_edge;
+        spec.cases.push_back({fmt::format("{}_L{:g}", options.layer, options.length * 1e6), row.line, stop, sample.input_slew / 20});
+        decks.push_back(noise_deck(setting, spec));
+        rows.push_back(row);
+    }
+    runner.label = "study ladders";
+    std::vector<std::vector<spice::Result>> results = spice::run(decks, runner);
+    for (size_t i = 0; i < rows.size(); ++i) {
+        const spice::Result& result = results[i].front();
+        if (!result.ok) throw Error("study: " + result.failure);
+        const double rail = rows[i].edge == Edge::rise ? 0.0 : vdd;
+        rows[i].peak = std::fabs(result.measures.at("vpeak") - rail);
+        rows[i].time = result.measures.at("tpeak") - result.measures.at("tin");
+    }
+
+    // Write the report
+    md << fmt::format("# Noise study of {:g} um of {} at {}\n\n", options.length * 1e6, options.layer, corner.name);
+    md << fmt::format("Run `{}`. {} drives the aggressor and holds the victim, {} receives both far ends. "
+                      "Corner {} at {:g} V and {:g} C from {}.\n\n",
+                      options.run, driver.cell.name, receiver.cell.name, corner.name, vdd, corner.header.temperature,
+                      corner.header.source);
+    md << "## Inputs\n\n| Input | Value | Source |\n|---|---|---|\n";
+    md << input_row(options.layer + " width", layer.width, 1e6, "um");
+    md << input_row(options.layer + " spacing", layer.spacing, 1e6, "um");
+    md << input_row(options.layer + " thickness", layer.thickness, 1e6, "um");
+    md << input_row(options.layer + " dielectric height", layer.height, 1e6, "um");
+    md << input_row("relative permittivity", stack.permittivity, 1, "");
+    md << input_row("resistivity at 0 C", stack.resistivity, 1, "ohm m");
+    md << input_row("temperature coefficient", stack.temperature_coefficient, 1, "1/C");
+    md << fmt::format("| wire temperature | {:g} C | {} |\n", temperature.value, temperature.source);
+    md << fmt::format("| input slew | {:g} ps | {} |\n", sample.input_slew * 1e12, sample.source);
+    md << fmt::format("| receiver pin capacitance | {:.4g} fF | {} pin {}, charge over swing |\n", far_capacitance * 1e15,
+                      receiver.cell.name, receiver.input);
+    md << "\n## Wire\n\n| Quantity | Value |\n|---|---|\n";
+    md << fmt::format("| R | {:.4g} ohm/um |\n| L (equation 14) | {:.4g} pH/um |\n| M (equation 15) | {:.4g} pH/um |\n",
+                      values.resistance * 1e-6, values.inductance * 1e6, values.mutual * 1e6);
+    md << fmt::format("| Cg (equation 16) | {:.4g} fF/um |\n| Cc (equation 17) | {:.4g} fF/um |\n| M/L | {:.4f} |\n",
+                      values.ground_capacitance * 1e9, values.coupling_capacitance * 1e9, values.mutual / values.inductance);
+    md << "\n## Glitch at the victim's far end\n\n";
+    md << "| Edge | Segments | Terms | Model peak (mV) | Model time (ps) | ngspice peak (mV) | ngspice time (ps) |\n";
+    md << "|---|---|---|---|---|---|---|\n";
+    for (const Row& row : rows)
+        md << fmt::format("| {} | {} | {} | {} | {} | {:.2f} | {:.1f} |\n", edge_name(row.edge), row.line.segments.size(),
+                          row.terms_source, row.model.stable ? fmt::format("{:.2f}", row.model.peak * 1e3) : "unstable",
+                          row.model.stable ? fmt::format("{:.1f}", row.model.time * 1e12) : row.model.reason, row.peak * 1e3,
+                          row.time * 1e12);
+    md << "\nTimes run from the 50 % crossing of the aggressor driver's input to the extremum.\n";
+
+    const std::string folder = fmt::format("{}/reports/{}", setting.build, options.run);
+    fs::create_directories(folder);
+    std::ofstream(folder + "/study.md") << md.str();
+    std::cout << md.str();
+    return 0;
+}
+
+}  // namespace imtide::model

@@ -1,0 +1,26 @@
+// Single-net noise study
+#pragma once
+
+#include <string>
+
+#include "model/decks.h"
+
+namespace imtide::model {
+
+struct StudyOptions {
+    std::string corner = "tt";
+    std::string layer = "M7";
+    double length = 1000e-6;                  // m
+    std::string driver = "BUFx4_ASAP7_75t_R";  // aggressor and victim driver
+    std::string receiver = "INVx1_ASAP7_75t_R";
+    std::string stack = "tests/cases/stacks/asap7_kit.toml";
+    std::string sample = "tests/cases/noise_sample.toml";   // input slew and model form
+    std::string run = "study";
+    int jobs = 0;
+};
+
+// Reports every input with its source, the wire's per-unit-length values and
+// segments, and the analytical and ngspice glitch on both edges
+int noise_study(const Setting& setting, const StudyOptions& options);
+
+}  // namespace imtide::model

@@ -3,7 +3,7 @@
 These figures come from run `timing-issue2` of `imtide bench timing` on 2026-12-19 at 22:16 UTC, with ngspice-45 at the tt corner (0.7 V, 25 C). The bench writes the same tables to `build/reports/timing-issue2/timing.md`. You can repeat the run from the project root:
 
 ```
-build/bin/imtide bench timing --run <name>
+build/cmake/bin/imtide bench timing --run <name>
 ```
 
 The bench renders one deck of each kind with one point. It runs each deck alone on one worker, with `set num_threads=1` and no cache. Wall time is taken with a steady clock around `spice::run`, so it includes the ngspice start, the model load and the operating point. CPU time is that of the finished ngspice processes over the same span. The time point count is printed by the deck itself (`length(time)`). The start runs that give the ladders their terms (BUFx4 and INVx1, DC, arc and pin decks) run first and are not timed.

@@ -1,0 +1,64 @@
+# Imtide
+
+Imtide tells the integrator of a memory or I/O macro how much coupling noise
+changes a long net that leaves an output pin, on the ASAP7 kit. It models a
+victim and aggressor pair of parallel wires on one metal layer, driven and
+received by ASAP7 cells, in two ways that are held against each other:
+
+- an analytical RLC model after the paper "An RLC interconnect analyzable
+  crosstalk model considering self-heating effect" (Section 3), whose moments
+  and second-order Pade fit give the peak noise and its time in microseconds;
+- ngspice transistor-level runs of the same wires as a distributed RLC ladder
+  with the kit's own cells as drivers and receivers.
+
+The driver cells enter the analytical model as Thevenin terms that are fitted
+to ngspice on a few training lengths and then judged on lengths that the fit
+never saw. The method, its readings of the paper and the measured reasons for
+each departure are in `doc/design_review.rst`.
+
+## Commands
+
+Run both from the project root.
+
+| Command | What it does |
+|---|---|
+| `make run` | installs what is missing, builds, and runs the default study: 1000 um of M7 between BUFx4 and INVx1 at tt |
+| `make test` | installs what is missing, builds, runs the unit tests, the CI noise bench at tt, ss and ff, and `signoff run signoff/imtide.toml`, then prints `signoff/pending` |
+
+`.ci/run` calls `make test`. The study's report is written to
+`build/reports/study/study.md`, and each bench run writes Markdown and CSV to
+`build/reports/<run>/`.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on this machine
+(`signoff help`). `make test` runs `signoff run signoff/imtide.toml` whole on
+what it has just built. Only a run whose last line is `SIGNOFF PASS` is signed
+off. Open items, with their measured errors and reasons, stand in
+`signoff/pending`; no release is cut while it holds a row.
+
+## What you need
+
+| Item | Where it comes from |
+|---|---|
+| ngspice 45 with the BSIM-CMG OSDI model | the machine (`$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi`) |
+| ASAP7 platform and kit | `$FLOW_HOME/platforms/asap7` and `$PDK_ROOT/asap7`; `.ci/run` defaults them to `/opt/orfs/flow` and `/opt/pdk` |
+| `signoff` | the machine |
+| C++17 compiler, CMake, Eigen, toml++, nlohmann-json, CLI11, fmt, GoogleTest, zlib, OpenSSL, ccache, gnuplot | Debian packages, installed by `make deps` (gnuplot comes as `gnuplot-nox`) |
+
+Every package named for the project was served by Debian.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `src/kit` | tech LEF, shipped Liberty headers, cell resolver, netlist conversion, logic states for `.nodeset` |
+| `src/wire` | equations 14 to 17, the L - M check, the segment rule, stack files |
+| `src/spice` | deck rendering, the ngspice worker pool and its cache |
+| `src/model` | ladder moments, Pade fit, driver terms and fit, noise bench, single-net study, deck timing |
+| `templates/` | SPICE deck templates |
+| `tests/unit/` | GoogleTest sources |
+| `tests/cases/` | inputs that the project writes (stack file, bench lengths and sample, test decks) |
+| `signoff/` | `imtide.toml` and `pending` |
+| `doc/` | design review table |
+| `reports/` | short committed reports, each naming its run |
