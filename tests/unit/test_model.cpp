@@ -304,3 +304,30 @@ TEST(Noise, SignoffCornersMatchHeaders) {
         std::cout << name << ": " << own.header.voltage << " V, " << own.header.temperature << " C\n";
     }
 }
+
+// The sample reader refuses bad files and lengths that both lists hold
+TEST(NoiseSample, ReadsAndRefuses) {
+    const std::string root = IMTIDE_ROOT;
+    NoiseSample sample = read_noise_sample("tests/cases/noise_sample.toml", root);
+    EXPECT_EQ(sample.training.size(), 3u);
+    EXPECT_EQ(sample.unseen.size(), 5u);
+    EXPECT_DOUBLE_EQ(sample.bounds.peak, 15e-3);
+    EXPECT_DOUBLE_EQ(sample.input_slew, 20e-12);
+    for (const char* name : {"sample_shared_length.toml", "sample_unknown_key.toml", "sample_garbled.toml",
+                             "sample_bad_form.toml", "no_such_sample.toml"}) {
+        try {
+            read_noise_sample(std::string("tests/cases/noise/") + name, root);
+            ADD_FAILURE() << name << " was accepted";
+        } catch (const Error& error) {
+            std::cout << name << ": " << error.what() << "\n";
+        }
+    }
+}
+
+// Pending keys by prefix, comments ignored; a missing list is an error
+TEST(NoiseSample, PendingKeys) {
+    const std::string root = IMTIDE_ROOT;
+    std::set<std::string> keys = pending_keys(root + "/tests/cases/noise/pending_rows", "drivers:noise:");
+    EXPECT_EQ(keys, (std::set<std::string>{"drivers:noise:INVx1_ASAP7_75t_R/ss/fall", "drivers:noise:BUFx4_ASAP7_75t_R/ff/rise"}));
+    EXPECT_THROW(pending_keys(root + "/tests/cases/noise/no_such_list", "drivers:noise:"), Error);
+}

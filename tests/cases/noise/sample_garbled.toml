@@ -1,0 +1,2 @@
+# Sample cut off in a list
+drivers = ["INVx1_ASAP7_75t_R"
