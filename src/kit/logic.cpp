@@ -25,28 +25,9 @@ namespace {
 constexpr int kUnknown = -1;
 constexpr int kFight = 2;
 
-std::string lower(std::string text) {
-    for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
-std::vector<std::string> split(const std::string& line) {
-    std::vector<std::string> words;
-    std::istringstream stream(line);
-    std::string word;
-    while (stream >> word) words.push_back(word);
-    return words;
-}
-
-// Words of a card before its first parameter or inline comment
-std::vector<std::string> connections(const std::string& card) {
-    std::vector<std::string> words;
-    for (const std::string& word : split(card)) {
-        if (word[0] == '$' || word.find('=') != std::string::npos || lower(word) == "params:") break;
-        words.push_back(word);
-    }
-    return words;
-}
+using detail::connection_words;
+using detail::lower;
+using detail::split;
 
 struct Card {
     std::string text;
@@ -150,7 +131,7 @@ public:
         const detail::SubcktText& body = text(name);
         for (const Card& card : body_cards(body, subckts_.at(name).line)) {
             const std::string where = fmt::format("{}:{}", path_, card.line);
-            std::vector<std::string> words = connections(card.text);
+            std::vector<std::string> words = connection_words(card.text);
             if (words.empty()) throw Error(fmt::format("{}: card has no name: {}", where, card.text));
             char kind = static_cast<char>(std::tolower(static_cast<unsigned char>(words[0][0])));
 

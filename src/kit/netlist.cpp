@@ -11,8 +11,6 @@
 
 namespace imtide::kit::detail {
 
-namespace {
-
 std::vector<std::string> split(const std::string& line) {
     std::vector<std::string> words;
     std::istringstream stream(line);
@@ -26,6 +24,8 @@ std::string lower(std::string text) {
     return text;
 }
 
+namespace {
+
 bool is_keyword(const std::string& line, const std::string& keyword) {
     auto words = split(line);
     return !words.empty() && lower(words[0]) == keyword;
@@ -35,7 +35,8 @@ bool is_w_parameter(const std::string& word) {
     return word.size() > 2 && (word[0] == 'W' || word[0] == 'w') && word[1] == '=';
 }
 
-// Words of a card up to its first parameter or inline comment
+}  // namespace
+
 std::vector<std::string> connection_words(const std::string& line) {
     std::vector<std::string> words;
     for (const std::string& word : split(line)) {
@@ -44,8 +45,6 @@ std::vector<std::string> connection_words(const std::string& line) {
     }
     return words;
 }
-
-}  // namespace
 
 std::map<std::string, SubcktEntry> index_subckts(const std::string& path) {
     std::ifstream in(path, std::ios::binary);

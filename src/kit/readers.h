@@ -62,6 +62,12 @@ SubcktText read_subckt(const std::string& path, const std::string& name, const S
 std::string called_subckt(const std::string& logical_line);
 
 // One line as ngspice runs it with the BSIM-CMG OSDI model
+// Words of a line, in lower case, and those of a card up to its first
+// parameter or inline comment
+std::vector<std::string> split(const std::string& line);
+std::string lower(std::string text);
+std::vector<std::string> connection_words(const std::string& line);
+
 // Least resistance a converted netlist keeps, ohm
 inline constexpr double kLeastResistance = 1e-3;
 

@@ -347,6 +347,22 @@ Characterization characterize(const Setting& setting, const kit::Corner& corner,
     return found;
 }
 
+double line_edge(double input_slew, const StartRuns& runs) { return std::min(input_slew, runs.unloaded_slew); }
+
+NoiseCase bounded_case(const std::string& tag, const wire::SegmentList& line, const DriverTerms& start,
+                       double far_capacitance, double vdd, const NoiseModel& model, double input_slew, double input_start,
+                       double edge) {
+    const Prediction guess = predict(line, start, far_capacitance, vdd, model);
+    if (!guess.stable)
+        throw Error(fmt::format("{}: start terms give an unstable model ({}), so no stop time", tag, guess.reason));
+    NoiseCase point;
+    point.tag = tag;
+    point.line = line;
+    point.stop_time = input_start + input_slew / 0.8 + 3 * std::max(guess.time, 0.0) + edge;
+    point.max_step = input_slew / 20;
+    return point;
+}
+
 WireTemperature wire_temperature(const kit::Corner& corner, const std::optional<double>& stated) {
     if (stated) return {*stated, "stated"};
     return {corner.header.temperature, fmt::format("corner {} ({})", corner.name, corner.header.source)};

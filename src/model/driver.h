@@ -106,6 +106,18 @@ struct Characterization {
 Characterization characterize(const Setting& setting, const kit::Corner& corner, const std::vector<CellUse>& uses,
                               double input_slew, spice::RunnerOptions runner);
 
+// Edge that sets a net's segment count: the input slew or the driver's
+// unloaded output slew, whichever is smaller
+double line_edge(double input_slew, const StartRuns& runs);
+
+// A coupled-ladder point bounded by count. It stops three analytical peak
+// times (from the start terms) plus the line edge after the input ramp ends,
+// and steps at most a twentieth of the input slew. Throws when the start terms
+// give an unstable model, because then there is no stop time.
+NoiseCase bounded_case(const std::string& tag, const wire::SegmentList& line, const DriverTerms& start,
+                       double far_capacitance, double vdd, const NoiseModel& model, double input_slew, double input_start,
+                       double edge);
+
 // Temperature of a cold wire: the stated one, else the corner's from its Liberty header
 struct WireTemperature {
     double value = 0;

@@ -171,7 +171,6 @@ struct Point {
     bool training = false;
     wire::SegmentList line;
     double stop_time = 0, max_step = 0;
-    Prediction start_guess;
     bool ran = false;
     std::string failure;
     double peak = 0, time = 0;    // ngspice
@@ -253,7 +252,7 @@ int noise_bench(const Setting& setting, const NoiseSample& sample, const NoiseOp
     }
 
     // Build each case's lines with their stop times from the start terms
-    const double input_start = 10e-12, ramp = sample.input_slew / 0.8;
+    const double input_start = 10e-12;
     std::map<std::string, std::vector<std::pair<size_t, size_t>>> groups;  // deck key: (case, point)
     for (size_t c = 0; c < cases.size(); ++c) {
         Case& item = cases[c];
@@ -261,7 +260,7 @@ int noise_bench(const Setting& setting, const NoiseSample& sample, const NoiseOp
         item.runs = figures.cells.at(name).runs(item.edge);
         item.start = start_terms(item.runs, vdd);
         item.far_capacitance = figures.cells.at(item.receiver.cell.name).pin_capacitance;
-        const double edge = std::min(sample.input_slew, item.runs.unloaded_slew);
+        const double edge = line_edge(sample.input_slew, item.runs);
 
         for (const std::string& layer : sample.layers)
             for (bool training : {true, false})
@@ -271,12 +270,11 @@ int noise_bench(const Setting& setting, const NoiseSample& sample, const NoiseOp
                     point.length = length;
                     point.training = training;
                     point.line = wire::cold_segments(stack, layer, length, edge, temperature);
-                    point.start_guess = predict(point.line, item.start, item.far_capacitance, vdd, sample.model);
-                    if (!point.start_guess.stable)
-                        throw Error(fmt::format("{} {} {}: start terms give an unstable model ({}), so no stop time",
-                                                name, edge_name(item.edge), length_tag(layer, length), point.start_guess.reason));
-                    point.max_step = sample.input_slew / 20;
-                    point.stop_time = input_start + ramp + 3 * std::max(point.start_guess.time, 0.0) + edge;
+                    NoiseCase bounded = bounded_case(fmt::format("{} {} {}", name, edge_name(item.edge), length_tag(layer, length)),
+                                                     point.line, item.start, item.far_capacitance, vdd, sample.model,
+                                                     sample.input_slew, input_start, edge);
+                    point.max_step = bounded.max_step;
+                    point.stop_time = bounded.stop_time;
                     item.points.push_back(point);
                     const std::string key = fmt::format("{} {} {}", name, edge_name(item.edge),
                                                         ladder_text(point.line).topology);

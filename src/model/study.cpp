@@ -86,16 +86,14 @@ int noise_study(const Setting& setting, const StudyOptions& options) {
     };
     std::vector<Row> rows;
     std::vector<spice::Deck> decks;
-    const double input_start = 10e-12, ramp = sample.input_slew / 0.8;
+    const double input_start = 10e-12;
     for (Edge edge : {Edge::rise, Edge::fall}) {
         Row row;
         row.edge = edge;
         const StartRuns& runs = figures.cells.at(driver.cell.name).runs(edge);
-        const double line_edge = std::min(sample.input_slew, runs.unloaded_slew);
-        row.line = wire::cold_segments(stack, options.layer, options.length, line_edge, temperature.value);
+        const double edge_of_line = line_edge(sample.input_slew, runs);
+        row.line = wire::cold_segments(stack, options.layer, options.length, edge_of_line, temperature.value);
         const DriverTerms start = start_terms(runs, vdd);
-        Prediction guess = predict(row.line, start, far_capacitance, vdd, sample.model);
-        if (!guess.stable) throw Error(fmt::format("study: start terms give an unstable model ({})", guess.reason));
 
         if (std::optional<DriverTerms> fitted = fitted_terms(models, driver.cell.name, edge)) {
             row.terms = *fitted;
@@ -114,8 +112,8 @@ int noise_study(const Setting& setting, const StudyOptions& options) {
         spec.edge = edge;
         spec.input_slew = sample.input_slew;
         spec.input_start = input_start;
-        const double stop = input_start + ramp + 3 * std::max(guess.time, 0.0) + line_edge;
-        spec.cases.push_back({fmt::format("{}_L{:g}", options.layer, options.length * 1e6), row.line, stop, sample.input_slew / 20});
+        spec.cases.push_back(bounded_case(fmt::format("{}_L{:g}", options.layer, options.length * 1e6), row.line, start,
+                                          far_capacitance, vdd, sample.model, sample.input_slew, input_start, edge_of_line));
         decks.push_back(noise_deck(setting, spec));
         rows.push_back(row);
     }

@@ -49,7 +49,7 @@ std::string net_name(const TimingCells& cells, const TimingSpec& spec, double le
 
 wire::SegmentList ladder_line(const kit::Corner& corner, const wire::Stack& stack, const TimingSpec& spec,
                               const StartRuns& runs, double length) {
-    const double edge = std::min(spec.input_slew, runs.unloaded_slew);
+    const double edge = line_edge(spec.input_slew, runs);
     const double temperature = wire_temperature(corner, std::nullopt).value;
     return wire::cold_segments(stack, spec.layer, length, edge, temperature);
 }
@@ -138,19 +138,15 @@ TimedDeck coupled_timing_deck(const Setting& setting, const kit::Corner& corner,
     const StartRuns& runs = figures_of(figures, cells.driver.cell.name).runs(spec.edge);
     const DriverTerms start = start_terms(runs, vdd);
     const double far_capacitance = figures_of(figures, cells.inverter.cell.name).pin_capacitance;
-    const double edge = std::min(spec.input_slew, runs.unloaded_slew);
     const std::string tag = fmt::format("{}_L{:g}", spec.layer, length * 1e6);
     if (!(max_step > 0) || !std::isfinite(max_step))
         throw Error(fmt::format("coupled ladder {}: largest step {:g} s must be positive", tag, max_step));
 
-    // Stop at three analytical peak times plus the edge, as the noise bench does
-    NoiseCase point;
+    // Bound the point as the noise bench does, with the step given here
+    NoiseCase point = bounded_case("coupled ladder " + tag, ladder_line(corner, stack, spec, runs, length), start,
+                                   far_capacitance, vdd, spec.model, spec.input_slew, kInputStart,
+                                   line_edge(spec.input_slew, runs));
     point.tag = tag;
-    point.line = ladder_line(corner, stack, spec, runs, length);
-    const Prediction guess = predict(point.line, start, far_capacitance, vdd, spec.model);
-    if (!guess.stable)
-        throw Error(fmt::format("coupled ladder {}: start terms give an unstable model ({}), so no stop time", tag, guess.reason));
-    point.stop_time = kInputStart + spec.input_slew / 0.8 + 3 * std::max(guess.time, 0.0) + edge;
     point.max_step = max_step;
 
     NoiseDeckSpec deck_spec;
@@ -327,7 +323,7 @@ std::string sample_estimate(const Setting& setting, const kit::Corner& corner, c
     const double vdd = corner.header.voltage;
     const double per_point = (long_row.wall - short_row.wall) / (long_row.points - short_row.points);
     const double fixed_cost = short_row.wall - per_point * short_row.points;
-    const double step = sample.input_slew / 20, ramp = sample.input_slew / 0.8;
+    const double step = sample.input_slew / 20;
     const wire::Stack stack = wire::read_stack(sample.stack, setting.kit);
     const double temperature = wire_temperature(corner, std::nullopt).value;
     std::vector<double> lengths = sample.training;
@@ -352,14 +348,12 @@ std::string sample_estimate(const Setting& setting, const kit::Corner& corner, c
             for (Edge edge : {Edge::rise, Edge::fall}) {
                 const StartRuns& runs = figures_of(figures, driver).runs(edge);
                 const DriverTerms terms = start_terms(runs, vdd);
-                const double wire_edge = std::min(sample.input_slew, runs.unloaded_slew);
+                const double wire_edge = line_edge(sample.input_slew, runs);
                 for (double length : lengths) {
                     const wire::SegmentList line = wire::cold_segments(stack, layer, length, wire_edge, temperature);
-                    const Prediction guess = predict(line, terms, far_capacitance, vdd, sample.model);
-                    if (!guess.stable)
-                        throw Error(fmt::format("{} {} {}_L{:g}: start terms give an unstable model ({}), so no stop time",
-                                                driver, edge_name(edge), layer, length * 1e6, guess.reason));
-                    const double stop = kInputStart + ramp + 3 * std::max(guess.time, 0.0) + wire_edge;
+                    const double stop = bounded_case(fmt::format("{} {} {}_L{:g}", driver, edge_name(edge), layer, length * 1e6),
+                                                     line, terms, far_capacitance, vdd, sample.model, sample.input_slew,
+                                                     kInputStart, wire_edge).stop_time;
                     ++count;
                     time_points += stop / step;
                     longest = std::max(longest, stop);

@@ -15,6 +15,7 @@
 #include <unistd.h>
 
 #include "common/error.h"
+#include "support.h"
 #include "kit/kit.h"
 #include "kit/readers.h"
 
@@ -27,24 +28,6 @@ const std::string root = IMTIDE_ROOT;
 const std::string cases = root + "/tests/cases/kit";
 
 // Message of the imtide::Error that f throws, or nullopt when it returns
-std::optional<std::string> error_of(const std::function<void()>& f) {
-    try {
-        f();
-    } catch (const imtide::Error& error) {
-        return std::string(error.what());
-    }
-    return std::nullopt;
-}
-
-#define EXPECT_ERROR_NAMING(call, ...)                                                     \
-    do {                                                                                   \
-        auto message = error_of([&] { call; });                                            \
-        ASSERT_TRUE(message.has_value()) << #call << " did not throw";                     \
-        std::cout << "  error: " << *message << "\n";                                      \
-        for (const std::string& part : std::vector<std::string>{__VA_ARGS__})              \
-            EXPECT_NE(message->find(part), std::string::npos) << "'" << part << "' not in: " << *message; \
-    } while (0)
-
 // Set or unset an environment variable for one scope
 class ScopedEnvironment {
 public:

@@ -16,6 +16,7 @@
 #include <unistd.h>
 
 #include "common/error.h"
+#include "support.h"
 #include "kit/kit.h"
 #include "spice/spice.h"
 
@@ -33,24 +34,6 @@ const kit::Kit& asap7() {
     static const kit::Kit kit = kit::Kit::open("asap7");
     return kit;
 }
-
-std::optional<std::string> error_of(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const Error& error) {
-        return std::string(error.what());
-    }
-    return std::nullopt;
-}
-
-#define EXPECT_ERROR_NAMING(call, ...)                                                                  \
-    do {                                                                                                \
-        auto message = error_of([&] { call; });                                                         \
-        ASSERT_TRUE(message.has_value()) << #call << " did not throw";                                  \
-        std::cout << "  error: " << *message << "\n";                                                   \
-        for (const std::string& part : std::vector<std::string>{__VA_ARGS__})                           \
-            EXPECT_NE(message->find(part), std::string::npos) << "'" << part << "' not in: " << *message; \
-    } while (0)
 
 // Cell record for a subcircuit of the made-up netlist
 kit::Cell made_up_cell(const std::string& name, const std::vector<std::string>& inputs) {

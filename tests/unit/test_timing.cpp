@@ -11,6 +11,7 @@
 #include <unistd.h>
 
 #include "common/error.h"
+#include "support.h"
 #include "model/timing.h"
 #include "wire/wire.h"
 
@@ -21,24 +22,6 @@ using namespace imtide::model;
 namespace {
 
 const std::string root = IMTIDE_ROOT;
-
-std::optional<std::string> error_of(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const Error& error) {
-        return std::string(error.what());
-    }
-    return std::nullopt;
-}
-
-#define EXPECT_ERROR_NAMING(call, ...)                                                                  \
-    do {                                                                                                \
-        auto message = error_of([&] { call; });                                                         \
-        ASSERT_TRUE(message.has_value()) << #call << " did not throw";                                  \
-        std::cout << "  error: " << *message << "\n";                                                   \
-        for (const std::string& part : std::vector<std::string>{__VA_ARGS__})                           \
-            EXPECT_NE(message->find(part), std::string::npos) << "'" << part << "' not in: " << *message; \
-    } while (0)
 
 fs::path scratch_root() { return fs::temp_directory_path() / fmt::format("imtide_test_timing_{}", getpid()); }
 
