@@ -248,7 +248,7 @@ TEST(Fit, RecoversOwnTerms) {
 // A cold wire follows its corner unless a temperature is stated
 TEST(Noise, WireTemperatureFollowsCorner) {
     kit::Kit kit = kit::Kit::open("asap7");
-    for (const std::string& name : {"tt", "ss", "ff"}) {
+    for (const char* name : {"tt", "ss", "ff"}) {
         kit::Corner corner = kit.corner(name);
         WireTemperature own = wire_temperature(corner, std::nullopt);
         EXPECT_EQ(own.value, corner.header.temperature);
