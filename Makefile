@@ -42,6 +42,14 @@ signoff: studies
 run: build
 	$(IMTIDE) study --corner tt --layer M7 --length 1000 --driver BUFx4_ASAP7_75t_R --receiver INVx1_ASAP7_75t_R
 
+# Run the whole library of 21 drivers at three corners, then its sign-off
+full: build
+	@for corner in $(CORNERS); do \
+	  echo "full: noise bench at $$corner"; \
+	  $(IMTIDE) bench noise --corner $$corner --sample tests/cases/noise_full.toml --run full-noise-$$corner -j $(JOBS) || exit 1; \
+	done
+	signoff run signoff/imtide_full.toml
+
 test: unit signoff
 	@echo "Open items in signoff/pending:"; awk '!/^[[:space:]]*(#|$$)/' signoff/pending
 

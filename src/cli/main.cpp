@@ -1,6 +1,8 @@
 // imtide command line
 #include <cstdlib>
+#include <cmath>
 #include <filesystem>
+#include <fstream>
 #include <iostream>
 #include <thread>
 
@@ -8,6 +10,9 @@
 #include <fmt/format.h>
 
 #include "common/error.h"
+#include "format/spef.h"
+#include "format/verilog.h"
+#include "model/driver.h"
 #include "model/noise.h"
 #include "model/study.h"
 #include "model/timing.h"
@@ -23,6 +28,83 @@ model::Setting project_setting() {
     if (!fs::is_directory(root + "/templates"))
         throw Error(fmt::format("{} has no templates/ folder; run imtide from the project root", root));
     return model::Setting{kit::Kit::open("asap7"), root, root + "/build", root + "/templates"};
+}
+
+struct SpefOptions {
+    std::string corner = "tt";
+    std::string layer = "M7";
+    double length_um = 1000;
+    std::string driver = "BUFx4_ASAP7_75t_R";
+    std::string receiver = "INVx1_ASAP7_75t_R";
+    std::string stack = "tests/cases/stacks/asap7_kit.toml";
+    double edge_ps = 20;
+    std::string date = "not recorded";
+    std::string out;
+};
+
+void write_file(const fs::path& path, const std::string& text) {
+    std::ofstream file(path);
+    file << text;
+    file.close();
+    if (!file) throw Error(fmt::format("cannot write {}", path.string()));
+}
+
+// Write the SPEF and Verilog of a cold pair and read them into OpenSTA
+int spef_command(const model::Setting& setting, const SpefOptions& options) {
+    const kit::Corner corner = setting.kit.corner(options.corner);
+    const wire::Stack stack = wire::read_stack((fs::path(setting.root) / options.stack).string(), setting.kit);
+    const model::WireTemperature temperature = model::wire_temperature(corner, std::nullopt);
+    if (!(options.edge_ps > 0) || !std::isfinite(options.edge_ps))
+        throw Error(fmt::format("spef: edge {} ps must be positive", options.edge_ps));
+    const wire::SegmentList line =
+        wire::cold_segments(stack, options.layer, options.length_um * 1e-6, options.edge_ps * 1e-12, temperature.value);
+    std::cerr << fmt::format("spef: {} {:g} um at {} C ({}), {} segments for a {:g} ps edge\n", options.layer, options.length_um,
+                             temperature.value, temperature.source, line.segments.size(), options.edge_ps);
+
+    // Write the netlist and the parasitics
+    const kit::Cell driver = setting.kit.cell(options.driver), receiver = setting.kit.cell(options.receiver);
+    const format::PairDesign design = format::pair_design("coupled_pair", driver, receiver);
+    format::SpefPair pair{design.module, options.date, design.aggressor, design.victim, line, true};
+    const format::Spef spef = format::write_spef(pair);
+    const fs::path folder = fs::path(setting.root) / options.out;
+    fs::create_directories(folder);
+    const fs::path verilog = folder / (design.module + ".v"), parasitics = folder / (design.module + ".spef");
+    write_file(verilog, format::write_verilog(design));
+    write_file(parasitics, spef.text);
+    std::cerr << fmt::format("spef: wrote {} and {}\n", verilog.string(), parasitics.string());
+    if (spef.inductance_left_out) std::cerr << "spef: inductance left out: " << spef.inductance_note << "\n";
+
+    // Read both into OpenSTA over the shipped Liberty of the corner
+    format::StaRead read;
+    read.script = (fs::path(setting.root) / "sta/read_spef.tcl").string();
+    read.liberty = format::shipped_liberty(corner, {driver, receiver});
+    read.verilog = verilog.string();
+    read.top = design.module;
+    read.spef = parasitics.string();
+    read.nets = {design.aggressor.name, design.victim.name};
+    read.log = (folder / "sta.log").string();
+    for (const std::string& library : read.liberty) std::cerr << "spef: OpenSTA reads " << library << "\n";
+    const format::StaReport report = format::read_in_sta(read);
+    std::cout << report.output << std::flush;
+
+    // Judge the read
+    bool good = report.clean();
+    for (const std::string& text : report.problems) std::cerr << "spef: sta printed: " << text << "\n";
+    if (report.status != 0) std::cerr << fmt::format("spef: sta exited with status {}\n", report.status);
+    for (const format::PairNet& net : {design.aggressor, design.victim}) {
+        if (!report.annotated(net)) {
+            std::cerr << fmt::format("spef: net {} is not annotated\n", net.name);
+            good = false;
+            continue;
+        }
+        const double read_back = report.wire_capacitance.at(net.name);
+        const bool equal = std::fabs(read_back - spef.total_capacitance) <= 1e-4 * spef.total_capacitance;
+        std::cerr << fmt::format("spef: net {} annotated, wire capacitance {:.4f} fF in sta, {:.4f} fF written{}\n", net.name,
+                                 read_back * 1e15, spef.total_capacitance * 1e15, equal ? "" : " (differs)");
+        good = good && equal;
+    }
+    std::cerr << fmt::format("spef: {} warning or error lines from sta; log {}\n", report.problems.size(), read.log);
+    return good ? 0 : 1;
 }
 
 }  // namespace
@@ -71,6 +153,19 @@ int main(int argc, char** argv) {
     study->add_option("--run", study_options.run, "Report folder under build/reports");
     study->add_option("-j,--jobs", study_options.jobs, "ngspice workers (default: the core count)");
 
+    // SPEF of one pair
+    CLI::App* spef = app.add_subcommand("spef", "Write the SPEF and Verilog of a cold coupled pair and read them into OpenSTA");
+    SpefOptions spef_options;
+    spef->add_option("--corner", spef_options.corner, "Corner (tt, ss or ff)");
+    spef->add_option("--layer", spef_options.layer, "Metal layer");
+    spef->add_option("--length", spef_options.length_um, "Line length in um");
+    spef->add_option("--driver", spef_options.driver, "Driver cell of both lines");
+    spef->add_option("--receiver", spef_options.receiver, "Receiver cell of both lines");
+    spef->add_option("--stack", spef_options.stack, "Stack file");
+    spef->add_option("--edge", spef_options.edge_ps, "Edge in ps that sets the segment count");
+    spef->add_option("--date", spef_options.date, "Text of *DATE, fixed so that the file is reproducible");
+    spef->add_option("--out", spef_options.out, "Output folder, e.g. build/spef/<name>")->required();
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -86,6 +181,7 @@ int main(int argc, char** argv) {
             return model::noise_bench(setting, sample, noise_options);
         }
         if (timing->parsed()) return model::timing_bench(project_setting(), timing_options);
+        if (spef->parsed()) return spef_command(project_setting(), spef_options);
     } catch (const Error& error) {
         std::cerr << "imtide: " << error.what() << "\n";
         return 2;

@@ -196,16 +196,17 @@ spice::Deck noise_deck(const Setting& setting, const NoiseDeckSpec& spec) {
     // Input ramp of the aggressor driver, 10 to 90 % slew stretched to a full ramp
     const bool input_after = input_for_output(spec.driver, wire_high_after);
     const double ramp = spec.input_slew / 0.8;
-    const bool victim_input = input_for_output(spec.driver, victim_level);
+    const CellUse& holder = spec.victim ? *spec.victim : spec.driver;
+    const bool victim_input = input_for_output(holder, victim_level);
 
     // Instances and their operating point
     std::vector<std::string> nodeset;
     auto level = [&](bool high) { return number(high ? vdd : 0.0); };
     std::string aggressor = instance_line(spec.driver, "xagg", {{spec.driver.input, "agg_in"}, {spec.driver.output, "a0"}});
     std::string victim = fmt::format("vvic_in vic_in 0 {}\n", level(victim_input)) +
-                         instance_line(spec.driver, "xvic", {{spec.driver.input, "vic_in"}, {spec.driver.output, "v0"}});
+                         instance_line(holder, "xvic", {{holder.input, "vic_in"}, {holder.output, "v0"}});
     for (const std::string& line : cell_nodeset(setting, spec.driver, "xagg", !input_after, vdd)) nodeset.push_back(line);
-    for (const std::string& line : cell_nodeset(setting, spec.driver, "xvic", victim_input, vdd)) nodeset.push_back(line);
+    for (const std::string& line : cell_nodeset(setting, holder, "xvic", victim_input, vdd)) nodeset.push_back(line);
 
     const bool receiver_in_aggressor = !wire_high_after, receiver_in_victim = victim_level;
     std::string receivers =
@@ -222,7 +223,8 @@ spice::Deck noise_deck(const Setting& setting, const NoiseDeckSpec& spec) {
     }
     nodeset.push_back(wire_nodes);
 
-    std::map<std::string, std::string> fields = corner_fields(spec.corner, {spec.driver.netlist, spec.receiver.netlist});
+    std::map<std::string, std::string> fields =
+        corner_fields(spec.corner, {spec.driver.netlist, holder.netlist, spec.receiver.netlist});
     fields["title"] = spec.title;
     fields["segments"] = std::to_string(n);
     fields["params"] = params_line(ladder.params);

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -68,7 +69,8 @@ struct NoiseCase {
 struct NoiseDeckSpec {
     std::string title;
     kit::Corner corner;
-    CellUse driver;       // aggressor and victim driver
+    CellUse driver;       // aggressor driver, and victim driver unless victim is given
+    std::optional<CellUse> victim;
     CellUse receiver;     // at both far ends
     Edge edge = Edge::rise;
     double input_slew = 0;    // stimulus 10 to 90 % slew

@@ -349,16 +349,23 @@ Characterization characterize(const Setting& setting, const kit::Corner& corner,
 
 double line_edge(double input_slew, const StartRuns& runs) { return std::min(input_slew, runs.unloaded_slew); }
 
-NoiseCase bounded_case(const std::string& tag, const wire::SegmentList& line, const DriverTerms& start,
-                       double far_capacitance, double vdd, const NoiseModel& model, double input_slew, double input_start,
-                       double edge) {
-    const Prediction guess = predict(line, start, far_capacitance, vdd, model);
-    if (!guess.stable)
-        throw Error(fmt::format("{}: start terms give an unstable model ({}), so no stop time", tag, guess.reason));
+double elmore_delay(const wire::SegmentList& line, double source_resistance, double far_capacitance) {
+    double downstream = far_capacitance, delay = 0;
+    for (auto segment = line.segments.rbegin(); segment != line.segments.rend(); ++segment) {
+        downstream += segment->ground_capacitance + segment->coupling_capacitance;
+        delay += segment->resistance * downstream;
+    }
+    return delay + source_resistance * downstream;
+}
+
+NoiseCase bounded_case(const std::string& tag, const wire::SegmentList& line, const StartRuns& runs, double vdd,
+                       double far_capacitance, double input_slew, double input_start, double edge) {
+    const DriverTerms start = start_terms(runs, vdd);
     NoiseCase point;
     point.tag = tag;
     point.line = line;
-    point.stop_time = input_start + input_slew / 0.8 + 3 * std::max(guess.time, 0.0) + edge;
+    const double settle = runs.unloaded_delay + elmore_delay(line, start.source_resistance, far_capacitance);
+    point.stop_time = input_start + input_slew / 0.8 + 2 * std::max(settle, 0.0) + edge;
     point.max_step = input_slew / 20;
     return point;
 }

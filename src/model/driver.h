@@ -110,13 +110,17 @@ Characterization characterize(const Setting& setting, const kit::Corner& corner,
 // unloaded output slew, whichever is smaller
 double line_edge(double input_slew, const StartRuns& runs);
 
-// A coupled-ladder point bounded by count. It stops three analytical peak
-// times (from the start terms) plus the line edge after the input ramp ends,
-// and steps at most a twentieth of the input slew. Throws when the start terms
-// give an unstable model, because then there is no stop time.
-NoiseCase bounded_case(const std::string& tag, const wire::SegmentList& line, const DriverTerms& start,
-                       double far_capacitance, double vdd, const NoiseModel& model, double input_slew, double input_start,
-                       double edge);
+// Elmore delay from the aggressor's Thevenin source to its far end, with the
+// coupling capacitance taken to ground and C_f at the far end
+double elmore_delay(const wire::SegmentList& line, double source_resistance, double far_capacitance);
+
+// A coupled-ladder point bounded by count. It stops twice the driver's
+// unloaded delay plus the aggressor's Elmore delay after the input ramp ends,
+// plus the line edge, and steps at most a twentieth of the input slew. The
+// bound takes nothing from the Pade fit, so a deck never changes with the
+// model under test.
+NoiseCase bounded_case(const std::string& tag, const wire::SegmentList& line, const StartRuns& runs, double vdd,
+                       double far_capacitance, double input_slew, double input_start, double edge);
 
 // Temperature of a cold wire: the stated one, else the corner's from its Liberty header
 struct WireTemperature {

@@ -84,11 +84,29 @@ toml::table parse(const std::string& path) {
 NoiseSample read_noise_sample(const std::string& path, const std::string& root) {
     const std::string file = resolve(root, path);
     toml::table table = parse(file);
-    only_keys(table, {"lengths", "stack", "drivers", "receiver", "layers", "input_slew_ps", "pade", "time_scale", "bounds"}, path);
+    only_keys(table, {"lengths", "stack", "drivers", "pairs", "receiver", "layers", "input_slew_ps", "pade", "time_scale", "bounds"},
+              path);
 
     NoiseSample sample;
     sample.source = path;
     sample.drivers = strings(table, "drivers", path);
+
+    // Pairs of two drivers, both of them in the drivers list
+    if (const toml::node_view pairs = table["pairs"]; pairs) {
+        const toml::array* list = pairs.as_array();
+        if (!list) throw Error(fmt::format("{}: pairs must be a list of [aggressor, victim] driver names", path));
+        for (const toml::node& item : *list) {
+            const toml::array* pair = item.as_array();
+            if (!pair || pair->size() != 2 || !(*pair)[0].value<std::string>() || !(*pair)[1].value<std::string>())
+                throw Error(fmt::format("{}: each pair must be [aggressor, victim] driver names", path));
+            std::pair<std::string, std::string> names{*(*pair)[0].value<std::string>(), *(*pair)[1].value<std::string>()};
+            for (const std::string& name : {names.first, names.second})
+                if (std::find(sample.drivers.begin(), sample.drivers.end(), name) == sample.drivers.end())
+                    throw Error(fmt::format("{}: pair driver {} is not in drivers", path, name));
+            if (names.first == names.second) throw Error(fmt::format("{}: pair {} drives itself", path, names.first));
+            sample.pairs.push_back(names);
+        }
+    }
     sample.receiver_kind = required<std::string>(table, "receiver", path);
     sample.layers = strings(table, "layers", path);
     sample.input_slew = required<double>(table, "input_slew_ps", path) * 1e-12;
@@ -178,11 +196,12 @@ struct Point {
     double peak_error = 0, time_ratio = 0;
 };
 
+// One arc of a driver (its own pair), or a pair of two drivers on unseen lengths
 struct Case {
-    std::string driver;
+    std::string driver;     // aggressor driver
+    std::string holder;     // victim driver
     Edge edge = Edge::rise;
-    CellUse use;
-    CellUse receiver;
+    CellUse use, holder_use, receiver;
     double far_capacitance = 0;
     StartRuns runs;
     DriverTerms start;
@@ -190,6 +209,9 @@ struct Case {
     bool fitted = false;
     std::string fit_failure;
     std::vector<Point> points;
+    bool pair() const { return driver != holder; }
+    std::string arc() const { return driver + "/" + edge_name(edge); }
+    std::string name() const { return pair() ? driver + " on " + holder + "/" + edge_name(edge) : arc(); }
 };
 
 std::string fmt_ps(double seconds) { return fmt::format("{:.2f}", seconds * 1e12); }
@@ -197,6 +219,12 @@ std::string fmt_ps(double seconds) { return fmt::format("{:.2f}", seconds * 1e12
 std::string join_um(const std::vector<double>& lengths) {
     std::string text;
     for (double length : lengths) text += (text.empty() ? "" : ", ") + fmt::format("{:g}", length * 1e6);
+    return text;
+}
+
+std::string side_state(const CellUse& use) {
+    std::string text = use.input;
+    for (const auto& [pin, level] : use.side) text += fmt::format(", {}={}", pin, level ? 1 : 0);
     return text;
 }
 
@@ -217,22 +245,30 @@ int noise_bench(const Setting& setting, const NoiseSample& sample, const NoiseOp
     runner.jobs = options.jobs;
     runner.init = runner_init(setting);
 
-    // Resolve the drivers and their receivers
+    // Resolve the drivers, the pairs and their receivers
     std::map<std::string, CellUse> uses;
     auto cell_use = [&](const std::string& name) -> const CellUse& {
         auto found = uses.find(name);
         if (found == uses.end()) found = uses.emplace(name, use_cell(setting, name)).first;
         return found->second;
     };
+    std::vector<std::pair<std::string, std::string>> couples;
+    for (const std::string& driver : sample.drivers) couples.emplace_back(driver, driver);
+    for (const auto& pair : sample.pairs) couples.push_back(pair);
     std::vector<Case> cases;
-    for (const std::string& driver : sample.drivers) {
+    for (const auto& [driver, holder] : couples) {
         const CellUse& use = cell_use(driver);
+        const CellUse& holder_use = cell_use(holder);
+        if (holder_use.cell.flavour != use.cell.flavour)
+            throw Error(fmt::format("{}: pair {} and {} mixes flavours", sample.source, driver, holder));
         const CellUse& receiver = cell_use(sample.receiver_kind + "_ASAP7_75t_" + use.cell.flavour);
         for (Edge edge : {Edge::rise, Edge::fall}) {
             Case item;
             item.driver = driver;
+            item.holder = holder;
             item.edge = edge;
             item.use = use;
+            item.holder_use = holder_use;
             item.receiver = receiver;
             cases.push_back(item);
         }
@@ -251,35 +287,35 @@ int noise_bench(const Setting& setting, const NoiseSample& sample, const NoiseOp
         return 1;
     }
 
-    // Build each case's lines with their stop times from the start terms
+    // Build each case's lines and bound them by count; pairs take the unseen lengths only
     const double input_start = 10e-12;
     std::map<std::string, std::vector<std::pair<size_t, size_t>>> groups;  // deck key: (case, point)
     for (size_t c = 0; c < cases.size(); ++c) {
         Case& item = cases[c];
-        const std::string name = item.driver;
-        item.runs = figures.cells.at(name).runs(item.edge);
+        item.runs = figures.cells.at(item.driver).runs(item.edge);
         item.start = start_terms(item.runs, vdd);
         item.far_capacitance = figures.cells.at(item.receiver.cell.name).pin_capacitance;
         const double edge = line_edge(sample.input_slew, item.runs);
 
         for (const std::string& layer : sample.layers)
-            for (bool training : {true, false})
+            for (bool training : {true, false}) {
+                if (training && item.pair()) continue;
                 for (double length : training ? sample.training : sample.unseen) {
                     Point point;
                     point.layer = layer;
                     point.length = length;
                     point.training = training;
                     point.line = wire::cold_segments(stack, layer, length, edge, temperature);
-                    NoiseCase bounded = bounded_case(fmt::format("{} {} {}", name, edge_name(item.edge), length_tag(layer, length)),
-                                                     point.line, item.start, item.far_capacitance, vdd, sample.model,
-                                                     sample.input_slew, input_start, edge);
+                    NoiseCase bounded = bounded_case(length_tag(layer, length), point.line, item.runs, vdd,
+                                                     item.far_capacitance, sample.input_slew, input_start, edge);
                     point.max_step = bounded.max_step;
                     point.stop_time = bounded.stop_time;
                     item.points.push_back(point);
-                    const std::string key = fmt::format("{} {} {}", name, edge_name(item.edge),
+                    const std::string key = fmt::format("{} {} {} {}", item.driver, item.holder, edge_name(item.edge),
                                                         ladder_text(point.line).topology);
                     groups[key].emplace_back(c, item.points.size() - 1);
                 }
+            }
     }
 
     // Render one deck per topology and run them all
@@ -290,12 +326,13 @@ int noise_bench(const Setting& setting, const NoiseSample& sample, const NoiseOp
         NoiseDeckSpec spec;
         spec.corner = corner;
         spec.driver = item.use;
+        if (item.pair()) spec.victim = item.holder_use;
         spec.receiver = item.receiver;
         spec.edge = item.edge;
         spec.input_slew = sample.input_slew;
         spec.input_start = input_start;
-        spec.title = fmt::format("noise_{}_{}_{}_n{}", item.driver, corner.name, edge_name(item.edge),
-                                 item.points[group.front().second].line.segments.size());
+        spec.title = fmt::format("noise_{}{}_{}_{}_n{}", item.driver, item.pair() ? "_on_" + item.holder : "", corner.name,
+                                 edge_name(item.edge), item.points[group.front().second].line.segments.size());
         for (auto [c, p] : group) {
             const Point& point = cases[c].points[p];
             spec.cases.push_back({length_tag(point.layer, point.length), point.line, point.stop_time, point.max_step});
@@ -331,27 +368,43 @@ int noise_bench(const Setting& setting, const NoiseSample& sample, const NoiseOp
             point.time = tpeak - result.measures.at("tin");
         }
 
-    // Fit each case on its training lengths and evaluate every length
+    // Fit each arc on its training lengths; a pair takes the fitted terms of
+    // its aggressor and the holding resistance of its victim
     int unstable = 0;
-    std::map<std::string, std::string> misses;   // arc: worst errors
-    std::map<std::string, bool> passes;          // arc: meets the bounds on every unseen length
-    auto arc = [](const Case& item) { return item.driver + "/" + edge_name(item.edge); };
+    std::map<std::string, const Case*> arcs;
     for (Case& item : cases) {
+        if (item.pair()) continue;
         std::vector<Observation> seen;
         for (const Point& point : item.points)
             if (point.training) {
                 if (!point.ran) item.fit_failure = "a training point failed";
                 seen.push_back({length_tag(point.layer, point.length), point.line, point.peak, point.time});
             }
-        bool& pass = passes[arc(item)];
-        pass = true;
-        if (!item.fit_failure.empty()) {
-            pass = false;
+        if (item.fit_failure.empty()) {
+            item.fit = fit_terms(seen, item.start, item.far_capacitance, vdd, sample.model, sample.bounds);
+            item.fitted = true;
+        }
+        arcs[item.arc()] = &item;
+    }
+    for (Case& item : cases) {
+        if (!item.pair()) continue;
+        const Case* aggressor = arcs.at(item.arc());
+        const Case* holder = arcs.at(item.holder + "/" + edge_name(item.edge));
+        if (!aggressor->fitted || !holder->fitted) {
+            item.fit_failure = "a driver of the pair was not fitted";
             continue;
         }
-        item.fit = fit_terms(seen, item.start, item.far_capacitance, vdd, sample.model, sample.bounds);
+        item.fit = aggressor->fit;
+        item.fit.terms.holding_resistance = holder->fit.terms.holding_resistance;
         item.fitted = true;
+    }
+
+    // Evaluate every point with the fitted terms
+    std::map<std::string, bool> passes;   // own arcs that meet the bounds on every unseen length
+    for (Case& item : cases) {
+        bool pass = item.fitted;
         for (Point& point : item.points) {
+            if (!item.fitted) break;
             point.model = predict(point.line, item.fit.terms, item.far_capacitance, vdd, sample.model);
             if (!point.model.stable) {
                 ++unstable;
@@ -364,31 +417,42 @@ int noise_bench(const Setting& setting, const NoiseSample& sample, const NoiseOp
             }
             point.peak_error = point.model.peak - point.peak;
             point.time_ratio = (point.model.time - point.time) / sample.bounds.time_allowance(point.time);
-            if (!point.training &&
-                (std::fabs(point.peak_error) > sample.bounds.peak || std::fabs(point.time_ratio) > 1))
+            if (!point.training && (std::fabs(point.peak_error) > sample.bounds.peak || std::fabs(point.time_ratio) > 1))
                 pass = false;
         }
+        if (!item.pair()) passes[item.arc()] = pass;
     }
 
-    // Judge every arc of the sample but those that the pending list names
+    // Judge every own arc of the sample but those that the pending list names.
+    // An arc with an unseen point that has no value cannot be judged, so the
+    // figures are then not a number.
     Worst peak_error, time_ratio;
+    bool complete = true;
     int judged = 0, stale = 0;
+    std::map<std::string, std::string> misses;
     auto listed_key = [&](const Case& item) {
         return fmt::format("drivers:noise:{}/{}/{}", item.driver, corner.name, edge_name(item.edge));
     };
     for (const Case& item : cases) {
+        if (item.pair()) continue;
         Worst own_peak, own_time;
+        bool own_complete = item.fitted;
         for (const Point& point : item.points) {
-            if (point.training || !point.ran || !point.model.stable) continue;
-            const std::string where = fmt::format("{} {} {}", item.driver, edge_name(item.edge), length_tag(point.layer, point.length));
+            if (point.training) continue;
+            if (!point.ran || !point.model.stable) {
+                own_complete = false;
+                continue;
+            }
+            const std::string where = fmt::format("{} {}", item.arc(), length_tag(point.layer, point.length));
             own_peak.take(std::fabs(point.peak_error) * 1e3, where);
             own_time.take(std::fabs(point.time_ratio), where);
         }
-        if (!passes[arc(item)])
-            misses[arc(item)] = fmt::format("worst peak error {:.2f} mV at {}, worst time ratio {:.2f} at {}", own_peak.value,
-                                            own_peak.where, own_time.value, own_time.where);
+        if (!passes[item.arc()])
+            misses[item.arc()] = own_complete ? fmt::format("worst peak error {:.2f} mV at {}, worst time ratio {:.2f} at {}",
+                                                            own_peak.value, own_peak.where, own_time.value, own_time.where)
+                                              : "an unseen point has no value (failed run or unstable fit)";
         if (listed.count(listed_key(item))) {
-            if (passes[arc(item)]) {
+            if (passes[item.arc()]) {
                 ++stale;
                 std::cerr << fmt::format("noise: {} is listed in {} but meets the bounds; remove its row\n", listed_key(item),
                                          options.pending);
@@ -396,11 +460,12 @@ int noise_bench(const Setting& setting, const NoiseSample& sample, const NoiseOp
             continue;
         }
         ++judged;
+        if (!own_complete) complete = false;
         if (own_peak.seen) {
             peak_error.take(own_peak.value, own_peak.where);
             time_ratio.take(own_time.value, own_time.where);
         }
-        if (!passes[arc(item)]) std::cerr << fmt::format("noise: {} misses at {}: {}\n", arc(item), corner.name, misses[arc(item)]);
+        if (!passes[item.arc()]) std::cerr << fmt::format("noise: {} misses at {}: {}\n", item.arc(), corner.name, misses[item.arc()]);
     }
 
     // Write the driver models of the arcs that pass
@@ -411,10 +476,11 @@ int noise_bench(const Setting& setting, const NoiseSample& sample, const NoiseOp
     models["input_slew_ps"] = sample.input_slew * 1e12;
     models["drivers"] = nlohmann::json::object();
     for (const Case& item : cases) {
-        if (!passes[arc(item)] || !item.fitted) continue;
+        if (item.pair() || !passes[item.arc()]) continue;
         nlohmann::json& entry = models["drivers"][item.driver];
         entry["receiver"] = item.receiver.cell.name;
         entry["far_capacitance_ff"] = item.far_capacitance * 1e15;
+        entry["input"] = side_state(item.use);
         nlohmann::json terms;
         terms["source_resistance_ohm"] = item.fit.terms.source_resistance;
         terms["edge_ps"] = item.fit.terms.edge * 1e12;
@@ -434,52 +500,58 @@ int noise_bench(const Setting& setting, const NoiseSample& sample, const NoiseOp
     const std::string folder = fmt::format("{}/reports/{}", setting.build, options.run);
     fs::create_directories(folder);
     std::ofstream csv(fmt::format("{}/noise_{}.csv", folder, corner.name));
-    csv << "driver,edge,layer,length_um,set,segments,spice_peak_mv,spice_time_ps,model_peak_mv,model_time_ps,peak_error_mv,time_ratio,status\n";
+    csv << "driver,holder,edge,layer,length_um,set,segments,spice_peak_mv,spice_time_ps,model_peak_mv,model_time_ps,peak_error_mv,time_ratio,status\n";
     std::ofstream md(fmt::format("{}/noise_{}.md", folder, corner.name));
     md << fmt::format("# Noise bench at {}\n\n", corner.name);
-    md << fmt::format("Run `{}`. Corner {} at {:g} V and {:g} C from {}. Wires at {:g} C ({}). Stack {}. Pade form {}{}. Stimulus slew {:g} ps. "
-                      "Training lengths {} um, unseen lengths {} um.\n\n",
-                      options.run, corner.name, vdd, corner.header.temperature, corner.header.source, temperature, wire_temp.source, sample.stack,
-                      pade_form_name(sample.model.form), sample.model.time_scale ? " with a fitted time scale" : "",
-                      sample.input_slew * 1e12,
-                      join_um(sample.training), join_um(sample.unseen));
-    md << "| Driver | Edge | R_th start (ohm) | t_r start (ps) | t0 start (ps) | R_d start (ohm) | C_f (fF) | R_th fit (ohm) | t_r fit (ps) | t0 fit (ps) | R_d fit (ohm) | kappa | cost |\n";
+    md << fmt::format("Run `{}`. Corner {} at {:g} V and {:g} C from {}. Wires at {:g} C ({}). Stack {}. Pade form {}{}. "
+                      "Stimulus slew {:g} ps. Training lengths {} um, unseen lengths {} um.\n\n",
+                      options.run, corner.name, vdd, corner.header.temperature, corner.header.source, temperature, wire_temp.source,
+                      sample.stack, pade_form_name(sample.model.form), sample.model.time_scale ? " with a fitted time scale" : "",
+                      sample.input_slew * 1e12, join_um(sample.training), join_um(sample.unseen));
+    md << "| Arc | Switching input and side state | R_th start (ohm) | t_r start (ps) | t0 start (ps) | R_d start (ohm) | C_f (fF) "
+          "| R_th fit (ohm) | t_r fit (ps) | t0 fit (ps) | R_d fit (ohm) | kappa | cost |\n";
     md << "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
-    for (const Case& item : cases)
-        md << fmt::format("| {} | {} | {:.0f} | {} | {} | {:.0f} | {:.3f} | {} | {} | {} | {} | {} | {} |\n", item.driver,
-                          edge_name(item.edge), item.start.source_resistance, fmt_ps(item.start.edge), fmt_ps(item.start.start),
+    for (const Case& item : cases) {
+        if (item.pair()) continue;
+        md << fmt::format("| {} | {} | {:.0f} | {} | {} | {:.0f} | {:.3f} | {} | {} | {} | {} | {} | {} |\n", item.arc(),
+                          side_state(item.use), item.start.source_resistance, fmt_ps(item.start.edge), fmt_ps(item.start.start),
                           item.start.holding_resistance, item.far_capacitance * 1e15,
                           item.fitted ? fmt::format("{:.0f}", item.fit.terms.source_resistance) : "not fitted",
                           item.fitted ? fmt_ps(item.fit.terms.edge) : "", item.fitted ? fmt_ps(item.fit.terms.start) : "",
                           item.fitted ? fmt::format("{:.0f}", item.fit.terms.holding_resistance) : "",
                           item.fitted && sample.model.time_scale ? fmt::format("{:.4f}", item.fit.terms.time_scale) : "",
                           item.fitted ? fmt::format("{:.3g}", item.fit.cost) : item.fit_failure);
-    md << "\n| Driver | Edge | Layer | Length (um) | Set | n | ngspice peak (mV) | ngspice time (ps) | model peak (mV) | model time (ps) | peak error (mV) | time ratio |\n";
-    md << "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+    }
+    md << "\n| Case | Layer | Length (um) | Set | n | ngspice peak (mV) | ngspice time (ps) | model peak (mV) | model time (ps) "
+          "| peak error (mV) | time ratio |\n";
+    md << "|---|---|---|---|---|---|---|---|---|---|---|\n";
     for (const Case& item : cases)
         for (const Point& point : item.points) {
-            const std::string set = point.training ? "training" : "unseen";
-            std::string status = !point.ran ? "failed: " + point.failure
+            const std::string set = item.pair() ? "pair" : point.training ? "training" : "unseen";
+            std::string status = !item.fitted ? "not fitted: " + item.fit_failure
+                                 : !point.ran ? "failed: " + point.failure
                                  : !point.model.stable ? "unstable fit: " + point.model.reason
                                                        : "ok";
-            csv << fmt::format("{},{},{},{:g},{},{},{:.4f},{:.3f},{:.4f},{:.3f},{:.4f},{:.4f},\"{}\"\n", item.driver,
+            csv << fmt::format("{},{},{},{},{:g},{},{},{:.4f},{:.3f},{:.4f},{:.3f},{:.4f},{:.4f},\"{}\"\n", item.driver, item.holder,
                                edge_name(item.edge), point.layer, point.length * 1e6, set, point.line.segments.size(),
                                point.peak * 1e3, point.time * 1e12, point.model.peak * 1e3, point.model.time * 1e12,
                                point.peak_error * 1e3, point.time_ratio, status);
-            md << fmt::format("| {} | {} | {} | {:g} | {} | {} | {:.2f} | {:.1f} | {:.2f} | {:.1f} | {:+.2f} | {:+.2f} |{}\n",
-                              item.driver, edge_name(item.edge), point.layer, point.length * 1e6, set, point.line.segments.size(),
-                              point.peak * 1e3, point.time * 1e12, point.model.peak * 1e3, point.model.time * 1e12,
-                              point.peak_error * 1e3, point.time_ratio, status == "ok" ? "" : " " + status);
+            md << fmt::format("| {} | {} | {:g} | {} | {} | {:.2f} | {:.1f} | {:.2f} | {:.1f} | {:+.2f} | {:+.2f} |{}\n",
+                              item.name(), point.layer, point.length * 1e6, set, point.line.segments.size(), point.peak * 1e3,
+                              point.time * 1e12, point.model.peak * 1e3, point.model.time * 1e12, point.peak_error * 1e3,
+                              point.time_ratio, status == "ok" ? "" : " " + status);
         }
-    md << "\n";
+    md << "\nPairs of two drivers use the fitted terms of the aggressor and the holding resistance of the victim's "
+          "own fit. They are reported here and not judged.\n\n";
     for (const Case& item : cases) {
+        if (item.pair()) continue;
         if (listed.count(listed_key(item)))
-            md << fmt::format("{} is listed in the pending list and is not judged{}.\n", arc(item),
-                              passes[arc(item)] ? ", although it now meets the bounds" : "");
-        else if (!passes[arc(item)])
-            md << fmt::format("{} misses: {}.\n", arc(item), misses[arc(item)]);
+            md << fmt::format("{} is listed in the pending list and is not judged{}.\n", item.arc(),
+                              passes[item.arc()] ? ", although it now meets the bounds" : "");
+        else if (!passes[item.arc()])
+            md << fmt::format("{} misses: {}.\n", item.arc(), misses[item.arc()]);
         else
-            md << fmt::format("{} meets the bounds on every unseen length; its terms are in {}.\n", arc(item), model_path);
+            md << fmt::format("{} meets the bounds on every unseen length; its terms are in {}.\n", item.arc(), model_path);
     }
 
     if (judged == 0) {
@@ -489,15 +561,21 @@ int noise_bench(const Setting& setting, const NoiseSample& sample, const NoiseOp
     }
 
     // Print the figures
-    fmt::print("noise_peak_error_mv = {:.4f}\n", peak_error.value);
-    fmt::print("noise_time_ratio = {:.4f}\n", time_ratio.value);
+    if (complete) {
+        fmt::print("noise_peak_error_mv = {:.4f}\n", peak_error.value);
+        fmt::print("noise_time_ratio = {:.4f}\n", time_ratio.value);
+    } else {
+        std::cerr << "noise: a judged arc has an unseen point with no value, so its errors are not a number\n";
+        fmt::print("noise_peak_error_mv = nan\nnoise_time_ratio = nan\n");
+    }
     fmt::print("noise_unstable_fits = {}\n", unstable);
     fmt::print("noise_points_run = {}\n", run_points);
     fmt::print("noise_points_failed = {}\n", failed);
     fmt::print("noise_arcs_judged = {}\n", judged);
     fmt::print("noise_stale_pending = {}\n", stale);
-    std::cerr << fmt::format("noise: worst peak error {:.2f} mV at {}, worst time ratio {:.2f} at {}\n", peak_error.value,
-                             peak_error.where, time_ratio.value, time_ratio.where);
+    if (peak_error.seen)
+        std::cerr << fmt::format("noise: worst peak error {:.2f} mV at {}, worst time ratio {:.2f} at {}\n", peak_error.value,
+                                 peak_error.where, time_ratio.value, time_ratio.where);
     return 0;
 }
 

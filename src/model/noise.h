@@ -14,6 +14,7 @@ namespace imtide::model {
 struct NoiseSample {
     std::string source;
     std::vector<std::string> drivers;
+    std::vector<std::pair<std::string, std::string>> pairs;   // aggressor driver, victim driver
     std::string receiver_kind;        // receiver cell kind, in the driver's flavour
     std::vector<std::string> layers;
     std::vector<double> training;     // m

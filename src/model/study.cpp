@@ -112,8 +112,8 @@ int noise_study(const Setting& setting, const StudyOptions& options) {
         spec.edge = edge;
         spec.input_slew = sample.input_slew;
         spec.input_start = input_start;
-        spec.cases.push_back(bounded_case(fmt::format("{}_L{:g}", options.layer, options.length * 1e6), row.line, start,
-                                          far_capacitance, vdd, sample.model, sample.input_slew, input_start, edge_of_line));
+        spec.cases.push_back(bounded_case(fmt::format("{}_L{:g}", options.layer, options.length * 1e6), row.line, runs, vdd,
+                                          far_capacitance, sample.input_slew, input_start, edge_of_line));
         decks.push_back(noise_deck(setting, spec));
         rows.push_back(row);
     }

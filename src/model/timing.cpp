@@ -136,16 +136,14 @@ TimedDeck coupled_timing_deck(const Setting& setting, const kit::Corner& corner,
                               double length, double max_step, const std::string& label) {
     const double vdd = corner.header.voltage;
     const StartRuns& runs = figures_of(figures, cells.driver.cell.name).runs(spec.edge);
-    const DriverTerms start = start_terms(runs, vdd);
     const double far_capacitance = figures_of(figures, cells.inverter.cell.name).pin_capacitance;
     const std::string tag = fmt::format("{}_L{:g}", spec.layer, length * 1e6);
     if (!(max_step > 0) || !std::isfinite(max_step))
         throw Error(fmt::format("coupled ladder {}: largest step {:g} s must be positive", tag, max_step));
 
     // Bound the point as the noise bench does, with the step given here
-    NoiseCase point = bounded_case("coupled ladder " + tag, ladder_line(corner, stack, spec, runs, length), start,
-                                   far_capacitance, vdd, spec.model, spec.input_slew, kInputStart,
-                                   line_edge(spec.input_slew, runs));
+    NoiseCase point = bounded_case(tag, ladder_line(corner, stack, spec, runs, length), runs, vdd, far_capacitance,
+                                   spec.input_slew, kInputStart, line_edge(spec.input_slew, runs));
     point.tag = tag;
     point.max_step = max_step;
 
@@ -347,13 +345,11 @@ std::string sample_estimate(const Setting& setting, const kit::Corner& corner, c
             double time_points = 0, longest = 0;
             for (Edge edge : {Edge::rise, Edge::fall}) {
                 const StartRuns& runs = figures_of(figures, driver).runs(edge);
-                const DriverTerms terms = start_terms(runs, vdd);
                 const double wire_edge = line_edge(sample.input_slew, runs);
                 for (double length : lengths) {
                     const wire::SegmentList line = wire::cold_segments(stack, layer, length, wire_edge, temperature);
-                    const double stop = bounded_case(fmt::format("{} {} {}_L{:g}", driver, edge_name(edge), layer, length * 1e6),
-                                                     line, terms, far_capacitance, vdd, sample.model, sample.input_slew,
-                                                     kInputStart, wire_edge).stop_time;
+                    const double stop = bounded_case(fmt::format("{}_L{:g}", layer, length * 1e6), line, runs, vdd,
+                                                     far_capacitance, sample.input_slew, kInputStart, wire_edge).stop_time;
                     ++count;
                     time_points += stop / step;
                     longest = std::max(longest, stop);

@@ -331,3 +331,31 @@ TEST(NoiseSample, PendingKeys) {
     EXPECT_EQ(keys, (std::set<std::string>{"drivers:noise:INVx1_ASAP7_75t_R/ss/fall", "drivers:noise:BUFx4_ASAP7_75t_R/ff/rise"}));
     EXPECT_THROW(pending_keys(root + "/tests/cases/noise/no_such_list", "drivers:noise:"), Error);
 }
+
+// Elmore delay of two segments by hand: Rs (C1 + C2 + Cf) + R1 (C1 + C2 + Cf) + R2 (C2 + Cf)
+TEST(Bound, ElmoreDelayByHand) {
+    wire::SegmentList line;
+    line.layer = "M4";
+    wire::Segment first, second;
+    first.resistance = 100;
+    first.ground_capacitance = 1e-15;
+    first.coupling_capacitance = 2e-15;
+    second.resistance = 300;
+    second.ground_capacitance = 4e-15;
+    second.coupling_capacitance = 8e-15;
+    line.segments = {first, second};
+    const double hand = 1000 * 15.5e-15 + 100 * 15.5e-15 + 300 * 12.5e-15;
+    EXPECT_NEAR(elmore_delay(line, 1000, 0.5e-15), hand, 1e-24);
+    std::cout << "Elmore " << elmore_delay(line, 1000, 0.5e-15) << " s, by hand " << hand << " s\n";
+
+    // The bound: ramp end, twice the unloaded delay and the Elmore delay, then the edge
+    StartRuns runs;
+    runs.output_current = 0.35 / 1000;   // R_th = VDD/2 / I = 1000 ohm at 0.7 V
+    runs.holding_current = 1e-6;
+    runs.holding_step = 7e-3;
+    runs.unloaded_delay = 5e-12;
+    runs.unloaded_slew = 8e-12;
+    NoiseCase bounded = bounded_case("M4_L1", line, runs, 0.7, 0.5e-15, 20e-12, 10e-12, 8e-12);
+    EXPECT_NEAR(bounded.stop_time, 10e-12 + 25e-12 + 2 * (5e-12 + hand) + 8e-12, 1e-22);
+    EXPECT_NEAR(bounded.max_step, 1e-12, 1e-24);
+}
