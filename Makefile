@@ -41,6 +41,7 @@ signoff: studies
 
 run: build
 	$(IMTIDE) study --corner tt --layer M7 --length 1000 --driver BUFx4_ASAP7_75t_R --receiver INVx1_ASAP7_75t_R
+	$(IMTIDE) spef --corner tt --layer M7 --length 1000 --driver BUFx4_ASAP7_75t_R --receiver INVx1_ASAP7_75t_R --out build/spef/study
 
 # Run the whole library of 21 drivers at three corners, then its sign-off
 full: build

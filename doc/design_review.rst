@@ -70,8 +70,8 @@ A part that is not built yet is marked so, and its case stands on
      - serious
      - The noise bench prints the count of unstable fits as a figure, and the
        sign-off holds it to zero.
-     - ``noise_unstable_fits`` row; the fault entry lands with the fault
-       patches
+     - ``noise_unstable_fits`` row and the ``pade_transposed`` fault of
+       ``signoff/imtide.toml``
    * - 6
      - If INVx1 misses its bound and is left out, Yosys cannot map and the
        path netlists name a missing cell.
@@ -102,8 +102,8 @@ A part that is not built yet is marked so, and its case stands on
        configures afresh in its copy, with ccache (``CCACHE_BASEDIR`` is the
        project root). Deck hashes use root-relative paths, so the copy reads
        the same simulation cache.
-     - ``SpiceCache.KeyIgnoresProjectRootAndFollowsIncludes``; the sign-off ``faults`` check once the fault patches
-       land
+     - ``SpiceCache.KeyIgnoresProjectRootAndFollowsIncludes``; the sign-off
+       ``faults`` check (``cc_dropped``, ``pade_transposed``)
    * - 10
      - At the paper's current density the heated-versus-cold peak noise moves
        by 0.1 to 0.3 mV on a 2000 um line, under the 1 mV floor.
@@ -209,4 +209,30 @@ A part that is not built yet is marked so, and its case stands on
        points and 3.4 s, with the peak unchanged to 0.01 mV and its time to
        0.25 ps.
      - ``reports/timing.md`` (run ``timing-issue2``)
+   * - 21
+     - A stop time of three analytical peak times ties every deck to the
+       model under test. A fault build that patches the stamps or the Pade
+       fit changes every stop time, misses the simulation cache and runs the
+       whole bench again, and a transposed Pade matrix leaves no stop time at
+       all, so the bench stops and the fault counts as no catch.
+     - serious
+     - A noise point stops twice the driver's unloaded delay plus the
+       aggressor's Elmore delay after the input ramp, plus the edge. The bound
+       comes from the segment list and the start runs alone. It gave the same
+       ngspice peaks and times as the old rule on all 64 tt points of the
+       two-cell sample (run ``dev-elmore-tt`` against ``forms-paper-1-tt``).
+     - ``Bound.ElmoreDelayByHand``; the ``faults`` check
+   * - 22
+     - OpenSTA 3.1 parses a SPEF ``*INDUC`` section with no warning but drops
+       its values, rejects mutual inductance with a syntax error, and, given
+       the deck's series R and L with their middle node, silently cuts the
+       net open (wire capacitance 0).
+     - minor
+     - The SPEF leaves inductance out and says so in a comment line and in
+       its result. Each segment is one resistor from node k-1 to node k, with
+       Cg and Cc at node k, and every coupling is written in both nets'
+       sections, because OpenSTA adds it only to the net whose section holds
+       it.
+     - ``Spef.*`` tests (totals against equations 16 and 17, OpenSTA read
+       with no warning)
 

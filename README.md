@@ -22,10 +22,11 @@ Run both from the project root.
 
 | Command | What it does |
 |---|---|
-| `make run` | installs what is missing, builds, and runs the default study: 1000 um of M7 between BUFx4 and INVx1 at tt |
+| `make run` | installs what is missing, builds, and runs the default study: 1000 um of M7 between BUFx4 and INVx1 at tt, then writes its SPEF and reads it into OpenSTA |
 | `make test` | installs what is missing, builds, runs the unit tests, the CI noise bench at tt, ss and ff, and `signoff run signoff/imtide.toml`, then prints `signoff/pending` |
 
-`.ci/run` calls `make test`. The study's report is written to
+`make full` runs the noise bench on all 21 driver cells at the three corners
+and then `signoff run signoff/imtide_full.toml`. `.ci/run` calls `make test`. The study's report is written to
 `build/reports/study/study.md`, and each bench run writes Markdown and CSV to
 `build/reports/<run>/`.
 
@@ -56,9 +57,11 @@ Every package named for the project was served by Debian.
 | `src/wire` | equations 14 to 17, the L - M check, the segment rule, stack files |
 | `src/spice` | deck rendering, the ngspice worker pool and its cache |
 | `src/model` | ladder moments, Pade fit, driver terms and fit, noise bench, single-net study, deck timing |
+| `src/format` | SPEF and Verilog of a coupled pair |
+| `sta/` | OpenSTA scripts |
 | `templates/` | SPICE deck templates |
 | `tests/unit/` | GoogleTest sources |
 | `tests/cases/` | inputs that the project writes (stack file, bench lengths and sample, test decks) |
 | `signoff/` | `imtide.toml` and `pending` |
-| `doc/` | design review table |
+| `doc/` | user guide (`noise_study.md`) and design review table |
 | `reports/` | short committed reports, each naming its run |
