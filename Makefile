@@ -11,7 +11,7 @@ PACKAGES = cmake g++ make patch libeigen3-dev libtomlplusplus-dev nlohmann-json3
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := 1
 
-.PHONY: deps build unit studies signoff run test full clean
+.PHONY: deps build bin unit studies signoff run test full clean
 
 # Install missing Debian packages
 deps:
@@ -25,6 +25,11 @@ deps:
 build: deps
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo
 	cmake --build $(BUILD) -j $(JOBS)
+
+# Build the command alone, as the sign-off's fault copies need it
+bin: deps
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo
+	cmake --build $(BUILD) -j $(JOBS) --target imtide
 
 unit: build
 	$(BUILD)/bin/imtide_tests

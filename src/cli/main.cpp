@@ -16,6 +16,7 @@
 #include "model/noise.h"
 #include "model/study.h"
 #include "model/timing.h"
+#include "wire/wire.h"
 
 namespace fs = std::filesystem;
 using namespace imtide;
@@ -166,6 +167,16 @@ int main(int argc, char** argv) {
     spef->add_option("--date", spef_options.date, "Text of *DATE, fixed so that the file is reproducible");
     spef->add_option("--out", spef_options.out, "Output folder, e.g. build/spef/<name>")->required();
 
+    // Thermal profile and heated segments of one line
+    CLI::App* wire_app = app.add_subcommand("wire", "Thermal profile of the stack and the heated segment list of one line");
+    wire::WireOptions wire_options;
+    wire_app->add_option("--layer", wire_options.layer, "Metal layer")->required();
+    wire_app->add_option("--length", wire_options.length_um, "Line length in um")->required();
+    wire_app->add_option("--stack", wire_options.stack, "Stack file");
+    wire_app->add_option("--current-density", wire_options.current_density, "Current density in A/m^2 (default: the stack's)");
+    wire_app->add_option("--substrate", wire_options.substrate_temperature, "Substrate temperature in C (default: the stack's)");
+    wire_app->add_option("--edge", wire_options.edge_ps, "Edge in ps that sets the segment count (default 20)");
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -182,6 +193,10 @@ int main(int argc, char** argv) {
         }
         if (timing->parsed()) return model::timing_bench(project_setting(), timing_options);
         if (spef->parsed()) return spef_command(project_setting(), spef_options);
+        if (wire_app->parsed()) {
+            const model::Setting setting = project_setting();
+            return wire::wire_command(setting.kit, setting.root, wire_options);
+        }
     } catch (const Error& error) {
         std::cerr << "imtide: " << error.what() << "\n";
         return 2;

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -93,5 +94,76 @@ struct SegmentList {
 
 // Every segment at one temperature
 SegmentList cold_segments(const Stack& stack, const std::string& layer, double length, double edge, double temperature);
+
+}  // namespace imtide::wire
+
+namespace imtide::wire {
+
+// Thermal profile of one layer, equations 1 to 12
+struct LayerProfile {
+    std::string name;
+    double width = 0;      // m
+    double spacing = 0;
+    double thickness = 0;
+    double height = 0;
+    double length = 0;     // heat-model length, the victim's own on its layer
+    double insulator_conductivity = 0;  // k*_ins,eff, W/(m K), equation 8
+    double diffusion_length = 0;        // L_D, m
+    double theta = 0;                   // J^2 rho / k_m, K/m^2
+    double heat_from_above = 0;         // Delta Q, W, equation 5
+    double plateau_rise = 0;            // L_D^2 (theta + Delta Q / (k_m w t L)), K
+    double temperature_below = 0;       // C, T_avg of the layer below
+    double average_temperature = 0;     // C, equation 12
+    double peak_temperature = 0;        // C, equation 11 at x = L/2
+};
+
+// Every layer of a stack, bottom up, with the constants it was solved with
+struct ThermalProfile {
+    std::string victim_layer;
+    double victim_length = 0;         // m
+    double current_density = 0;       // A/m^2
+    double substrate_temperature = 0; // C
+    double resistivity = 0;           // ohm m at 0 C
+    double temperature_coefficient = 0;
+    double metal_conductivity = 0;
+    double insulator_conductivity = 0;
+    double via_resistivity = 0;
+    std::vector<LayerProfile> layers;
+
+    const LayerProfile& layer(const std::string& name) const;  // throws for an unknown layer
+};
+
+// Throws naming the layer when it runs away (k*/(t h) not above J^2 rho beta)
+ThermalProfile solve_thermal(const Stack& stack, const std::string& victim_layer, double victim_length,
+                             double current_density, double substrate_temperature);
+
+// Equation 11 at x metres from the driver end
+double profile_temperature(const LayerProfile& layer, double x);
+
+// Copy of the stack that holds one layer alone, which then receives no heat from above
+Stack layer_alone(const Stack& stack, const std::string& layer);
+
+// Equation 19: max(1, floor(6 L_D n / l)), never above n
+int varying_segment_count(double diffusion_length, double length, int count);
+
+// Equations 19 to 21: R1 at T_avg in the n* segments at the two ends, R2 at T_max between
+SegmentList heated_segments(const Stack& stack, const std::string& layer, double length, double edge,
+                            const ThermalProfile& profile);
+
+// Inputs of the wire command; an unset value is taken from the stack
+struct WireOptions {
+    std::string layer;
+    double length_um = 0;
+    std::string stack = "tests/cases/stacks/asap7_kit.toml";
+    std::optional<double> current_density;        // A/m^2
+    std::optional<double> substrate_temperature;  // C
+    std::optional<double> edge_ps;
+};
+
+// Markdown report of the thermal profile and the heated segment list
+std::string wire_report(const Stack& stack, const WireOptions& options);
+
+// Print the report and write it to build/reports/wire/wire.md under the root
+int wire_command(const kit::Kit& kit, const std::string& root, const WireOptions& options);
 
 }  // namespace imtide::wire
