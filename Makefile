@@ -11,7 +11,7 @@ PACKAGES = cmake g++ make patch libeigen3-dev libtomlplusplus-dev nlohmann-json3
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := 1
 
-.PHONY: deps build bin unit studies signoff run test full clean
+.PHONY: deps build bin testbin unit studies signoff run test full clean
 
 # Install missing Debian packages
 deps:
@@ -30,6 +30,11 @@ build: deps
 bin: deps
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo
 	cmake --build $(BUILD) -j $(JOBS) --target imtide
+
+# Build the unit tests alone, for the sign-off's fault on the segment list
+testbin: deps
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo
+	cmake --build $(BUILD) -j $(JOBS) --target imtide_tests
 
 unit: build
 	$(BUILD)/bin/imtide_tests

@@ -114,9 +114,12 @@ A part that is not built yet is marked so, and its case stands on
      - Exchanging T_avg and T_max on a 2000 um line changes each segment
        resistance by only 1.5e-5 relative.
      - minor
-     - Not built yet. A unit test will check R1 < R2 on the heated line and
-       every segment against equations 19 to 21 at 1e-9.
-     - not built yet
+     - A unit test checks R1 < R2 on the heated line and every segment
+       against a hand calculation of equations 19 to 21 at 1e-9. With the
+       project's readings the two temperatures differ by 9.0e-5 K on that
+       line (R2/R1 - 1 = 2.7e-7), not the 0.005 K that the plan gives, and
+       the test still sees the exchange.
+     - ``HeatedSegments.EveryResistanceByHand``; the ``tavg_tmax`` fault
    * - 12
      - A MAJx2 deck that needed ``noopiter`` to find its operating point ran
        for over 10 minutes.
@@ -235,4 +238,12 @@ A part that is not built yet is marked so, and its case stands on
        it.
      - ``Spef.*`` tests (totals against equations 16 and 17, OpenSTA read
        with no warning)
+   * - 23
+     - On a long line equation 19 gives n* = 1 (the 2000 um M4 line of the
+       stack file has n = 20 and L_D = 1.5 um), so "at the two ends" cannot
+       hold: one varying segment is all there is.
+     - minor
+     - The single varying segment goes to the driver end (ceil(n*/2)); from
+       n* = 2 on, the far end has its share.
+     - ``HeatedSplit.*``
 

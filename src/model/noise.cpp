@@ -423,9 +423,7 @@ int noise_bench(const Setting& setting, const NoiseSample& sample, const NoiseOp
         if (!item.pair()) passes[item.arc()] = pass;
     }
 
-    // Judge every own arc of the sample but those that the pending list names.
-    // An arc with an unseen point that has no value cannot be judged, so the
-    // figures are then not a number.
+    // Judge every own arc of the sample but those that the pending list names
     Worst peak_error, time_ratio;
     bool complete = true;
     int judged = 0, stale = 0;
@@ -560,14 +558,16 @@ int noise_bench(const Setting& setting, const NoiseSample& sample, const NoiseOp
         return 1;
     }
 
-    // Print the figures
-    if (complete) {
+    // Print the figures. The errors cover the points with values; a point
+    // without one counts as unstable or failed, and both rows hold at zero.
+    if (peak_error.seen) {
         fmt::print("noise_peak_error_mv = {:.4f}\n", peak_error.value);
         fmt::print("noise_time_ratio = {:.4f}\n", time_ratio.value);
     } else {
-        std::cerr << "noise: a judged arc has an unseen point with no value, so its errors are not a number\n";
+        std::cerr << "noise: no unseen point of a judged arc has a value, so the errors are not a number\n";
         fmt::print("noise_peak_error_mv = nan\nnoise_time_ratio = nan\n");
     }
+    if (!complete) std::cerr << "noise: a judged arc has an unseen point with no value; see the unstable and failed counts\n";
     fmt::print("noise_unstable_fits = {}\n", unstable);
     fmt::print("noise_points_run = {}\n", run_points);
     fmt::print("noise_points_failed = {}\n", failed);

@@ -92,5 +92,7 @@ bounds:
 | `noise_arcs_judged` | at least 1 | arcs of the sample not named in the pending list |
 | `noise_stale_pending` | 0 | listed arcs that now meet the bounds, whose rows must go |
 
-When a judged arc has an unseen point with no value, the two error figures
-print as `nan` and fail.
+The two error figures cover the unseen points that have values. A point
+without one is either unstable or failed, and counts in the row that holds
+that count at zero. When no judged point has a value, the error figures print
+as `nan` and fail.
