@@ -1,7 +1,8 @@
 # Imtide
 
 Imtide tells the integrator of a memory or I/O macro how much coupling noise
-changes a long net that leaves an output pin, on the ASAP7 kit. It models a
+and wire self-heating change a long net that leaves an output pin, on the
+ASAP7 kit. It models a
 victim and aggressor pair of parallel wires on one metal layer, driven and
 received by ASAP7 cells, in two ways that are held against each other:
 
@@ -24,6 +25,17 @@ Run both from the project root.
 |---|---|
 | `make run` | installs what is missing, builds, and runs the default study: 1000 um of M7 between BUFx4 and INVx1 at tt, then writes its SPEF and reads it into OpenSTA |
 | `make test` | installs what is missing, builds, runs the unit tests, the CI noise bench at tt, ss and ff, and `signoff run signoff/imtide.toml`, then prints `signoff/pending` |
+
+The command `build/cmake/bin/imtide` has these subcommands beside the ones
+that the make targets call:
+
+| Subcommand | What it does |
+|---|---|
+| `study` | analytical and ngspice glitch of one net, both edges, with every input and its source |
+| `bench noise` | the driver fit and its judgement on unseen lengths, per corner |
+| `wire` | the multilevel thermal profile of a line and its heated segment list |
+| `spef` | the SPEF and Verilog of a cold pair, read into OpenSTA |
+| `bench timing` | the cost of one deck of each kind on one core |
 
 `make full` runs the noise bench on all 21 driver cells at the three corners
 and then `signoff run signoff/imtide_full.toml`. `.ci/run` calls `make test`. The study's report is written to
@@ -54,7 +66,7 @@ Every package named for the project was served by Debian.
 | Folder | Contents |
 |---|---|
 | `src/kit` | tech LEF, shipped Liberty headers, cell resolver, netlist conversion, logic states for `.nodeset` |
-| `src/wire` | equations 14 to 17, the L - M check, the segment rule, stack files |
+| `src/wire` | equations 14 to 17, the L - M check, the segment rule, stack files, the multilevel heat equation and the temperature split |
 | `src/spice` | deck rendering, the ngspice worker pool and its cache |
 | `src/model` | ladder moments, Pade fit, driver terms and fit, noise bench, single-net study, deck timing |
 | `src/format` | SPEF and Verilog of a coupled pair |
