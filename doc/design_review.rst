@@ -246,4 +246,16 @@ A part that is not built yet is marked so, and its case stands on
      - The single varying segment goes to the driver end (ceil(n*/2)); from
        n* = 2 on, the far end has its share.
      - ``HeatedSplit.*``
+   * - 24
+     - On the paper's own 65 nm global lines (M7 to M10 of Table 1 at 800 to
+       2000 um) the victim's far end first swings 86 to 108 mV below its rail
+       and then rises to its peak. The paper's form gives peaks 42 to 51 %
+       under both the paper's analytical column and a linear ngspice ladder,
+       and the delayed form has no stable fit (skew 2.07 to 2.62).
+     - minor
+     - None, because the table is compared and not gated, and the ASAP7 lines
+       of the studies are resistive and glitch one way. The report states it
+       with the chosen R_d (192 ohm) and lengths (each layer's heat-model
+       length).
+     - ``reports/paper_table2.md`` (run ``paper-table2``)
 

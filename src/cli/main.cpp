@@ -14,6 +14,7 @@
 #include "format/verilog.h"
 #include "model/driver.h"
 #include "model/noise.h"
+#include "model/paper_table.h"
 #include "model/study.h"
 #include "model/timing.h"
 #include "wire/wire.h"
@@ -141,6 +142,13 @@ int main(int argc, char** argv) {
     timing->add_option("--stack", timing_options.stack, "Stack file");
     timing->add_option("--sample", timing_options.sample, "Noise sample file whose ladders are estimated");
 
+    // Paper's Table 2
+    CLI::App* paper = bench->add_subcommand("paper", "The paper's Table 2 on its own inputs: analytical model and linear ngspice ladders");
+    model::PaperTableOptions paper_options;
+    paper->add_option("--run", paper_options.run, "Report folder under build/reports");
+    paper->add_option("--fixture", paper_options.fixture, "Table 2 fixture written by tools/extract_paper_table2");
+    paper->add_option("-j,--jobs", paper_options.jobs, "ngspice workers (default: the core count)");
+
     // Single-net study
     CLI::App* study = app.add_subcommand("study", "Analytical and ngspice glitch of one coupled net, with its inputs");
     model::StudyOptions study_options;
@@ -192,6 +200,7 @@ int main(int argc, char** argv) {
             return model::noise_bench(setting, sample, noise_options);
         }
         if (timing->parsed()) return model::timing_bench(project_setting(), timing_options);
+        if (paper->parsed()) return model::paper_table_bench(project_setting(), paper_options);
         if (spef->parsed()) return spef_command(project_setting(), spef_options);
         if (wire_app->parsed()) {
             const model::Setting setting = project_setting();

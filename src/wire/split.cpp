@@ -24,16 +24,22 @@ int varying_segment_count(double diffusion_length, double length, int count) {
 
 SegmentList heated_segments(const Stack& stack, const std::string& layer, double length, double edge,
                             const ThermalProfile& profile) {
+    const PerUnitLength values = per_unit_length(stack, layer, length, profile.layer(layer).average_temperature);
+    return heated_segments(stack, layer, length, segment_count(values, length, edge), profile);
+}
+
+SegmentList heated_segments(const Stack& stack, const std::string& layer, double length, int count,
+                            const ThermalProfile& profile) {
     // Check that the profile was solved for this line
     if (profile.victim_layer != layer || std::fabs(profile.victim_length - length) > 1e-12 * length)
         throw Error(fmt::format("heated segments: the profile was solved for {} at {:g} um, not for {} at {:g} um",
                                 profile.victim_layer, profile.victim_length * 1e6, layer, length * 1e6));
+    if (count < 1) throw Error(fmt::format("heated segments of {}: segment count must be at least 1, got {}", layer, count));
     const LayerProfile& heat = profile.layer(layer);
     const LayerStack& geometry = stack.layer(layer);
 
     const PerUnitLength values = per_unit_length(stack, layer, length, heat.average_temperature);
     check_passive(values, geometry, length);
-    const int count = segment_count(values, length, edge);
     const int varying = varying_segment_count(heat.diffusion_length, length, count);
     const int driver_end = (varying + 1) / 2;
     const int far_end = varying - driver_end;

@@ -43,7 +43,9 @@ Input input(double value, const char* unit, const std::string& source) {
 const LayerStack& Stack::layer(const std::string& name) const {
     for (const auto& entry : layers)
         if (entry.name == name) return entry;
-    throw Error(fmt::format("layer {} is not in the stack ({}), which holds M1 to M9", name, source));
+    std::string names;
+    for (const auto& entry : layers) names += (names.empty() ? "" : " ") + entry.name;
+    throw Error(fmt::format("layer {} is not in the stack ({}), which holds {}", name, source, names));
 }
 
 Stack default_stack(const kit::Kit& kit) {

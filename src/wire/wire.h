@@ -32,7 +32,7 @@ struct LayerStack {
 // Everything the wire model reads
 struct Stack {
     std::string source;  // stack file, or "paper defaults"
-    std::vector<LayerStack> layers;  // M1 .. M9, bottom up
+    std::vector<LayerStack> layers;  // bottom up: M1 .. M9 on ASAP7, M1 .. M10 in the paper's Table 1
     Input permittivity;          // relative
     Input resistivity;           // ohm m at 0 C
     Input temperature_coefficient;  // 1/C
@@ -149,6 +149,9 @@ int varying_segment_count(double diffusion_length, double length, int count);
 // Equations 19 to 21: R1 at T_avg in the n* segments at the two ends, R2 at T_max between
 SegmentList heated_segments(const Stack& stack, const std::string& layer, double length, double edge,
                             const ThermalProfile& profile);
+// The same with a given segment count, as the paper's Table 2 gives it
+SegmentList heated_segments(const Stack& stack, const std::string& layer, double length, int count,
+                            const ThermalProfile& profile);
 
 // Inputs of the wire command; an unset value is taken from the stack
 struct WireOptions {
@@ -165,5 +168,12 @@ std::string wire_report(const Stack& stack, const WireOptions& options);
 
 // Print the report and write it to build/reports/wire/wire.md under the root
 int wire_command(const kit::Kit& kit, const std::string& root, const WireOptions& options);
+
+}  // namespace imtide::wire
+
+namespace imtide::wire {
+
+// The paper's ten-layer 65 nm stack (M1 to M10) of Table 1 with the constants of Section 2
+Stack paper_stack();
 
 }  // namespace imtide::wire
