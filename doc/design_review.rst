@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in
-it and who were given only the requirements and the plan. Each row below is a
-fault that they showed with a concrete case, worked with the kit's numbers or a
-short ngspice run. Later rows come from a second review of the plan and from
-the project's own measurements, and carry the run that showed them.
+Each row below is a fault in the plan, shown with a concrete case worked with
+the kit's numbers or a short ngspice run, with its fix and the test or run that
+covers it. Rows 1 to 12 come from the review of the plan before any design
+work, rows 13 to 17 from a second review of the plan, and the later rows from
+the project's own measurements, each naming the run that showed it.
 
 A part that is not built yet is marked so, and its case stands on
 ``signoff/pending`` until the part lands with its covering test.
