@@ -83,9 +83,9 @@ A part that is not built yet is marked so, and its case stands on
      - A coupled point takes 0.4 to 0.8 s with cells, and 1.7 to 47 s as a
        linear ladder with a 1 ps step and a stop at five Elmore delays.
      - serious
-     - A noise transient stops at three times the analytical peak time plus
-       the edge, its largest step is a twentieth of the input edge (row 20),
-       n uses the driver's unloaded edge, and CI runs a fixed sample.
+     - A noise transient is bounded by count (row 21), its largest step is
+       a twentieth of the input edge (row 20), n uses the driver's unloaded
+       edge, and CI runs a fixed sample.
      - the timing report in ``reports/``; CI time on two cores
    * - 8
      - The Liberty stage was priced at the kit's 7 x 7 grid and 0.05 s a
@@ -161,11 +161,11 @@ A part that is not built yet is marked so, and its case stands on
        the gate could not fail. A refit under the dropped-Cc fault would list
        every cell and pass.
      - serious
-     - The bench judges every sample driver except those that the committed
-       pending list names, fails when none is left, and counts a listed driver
-       that now meets the bounds as a stale row (bound 0). No run writes the
-       pending list.
-     - ``noise_cells_judged`` and ``noise_stale_pending`` rows
+     - The bench judges every arc (cell, corner and edge) of the sample
+       except those that the committed pending list names, fails when none is
+       left, and counts a listed arc that now meets the bounds as a stale row
+       (bound 0). No run writes the pending list.
+     - ``noise_judged_arcs`` and ``noise_stale_rows`` rows
    * - 17
      - Second review, case 5. The noise shift grows with J squared, so the
        highest listed density, 4e10 A/m^2, gives about 1.6 mV on the 2000 um
@@ -258,4 +258,46 @@ A part that is not built yet is marked so, and its case stands on
        with the chosen R_d (192 ohm) and lengths (each layer's heat-model
        length).
      - ``reports/paper_table2.md`` (run ``paper-table2``)
+   * - 25
+     - Second review of the changed design. The driver models were applied
+       to any layer and length, though only M4 and M7 at 150 to 2000 um are
+       judged. At tt, INVx1_R rising on 300 um of M9 came out 25.1 mV high
+       and its falling peak time 3.76 times its bound (run ``review-m9``).
+     - serious
+     - The driver models record the layers and the length span they were
+       judged on, and the study takes start terms outside it and says so.
+       Judging the other layers in ``make full`` is not built yet and stands
+       on the pending list.
+     - the ``layers`` and ``length_um`` fields of the driver models; the study
+       report
+   * - 26
+     - Second review of the changed design. Pairs of two drivers, built from
+       the fitted terms of both, miss by up to 35.3 mV (BUFx4 on INVx1, M7,
+       600 um, tt) and 3.48 times the time bound, and were listed nowhere.
+     - serious
+     - Every pair arc that misses stands on the pending list with its errors,
+       and the bench counts a pair miss with no row (``noise_unlisted_pairs``,
+       bound 0) and a listed pair that meets the bounds as stale. The fitted
+       terms are fit parameters of one cell, not Thevenin terms that combine
+       across cells.
+     - ``noise_unlisted_pairs`` and ``noise_stale_rows`` rows;
+       ``NoiseSample.ListingOfCases``
+   * - 27
+     - Second review of the changed design. ``max_at`` returns a sample time,
+       so with a 1 ps step the ngspice peak time can be off by 0.5 ps, a
+       quarter of the 2 ps floor. NAND2x1_R at tt (falling, M7, 150 um)
+       reads 45.0 ps and misses at 1.10 times its bound; a 0.1 ps step reads
+       44.65 ps, which meets it (0.96).
+     - minor
+     - Open. The arc stays listed with both readings. A refinement of the
+       extremum between samples is not built yet.
+     - the NAND2x1_R row of ``signoff/pending``
+   * - 28
+     - Second review of the changed design. A study of XOR2x1_R on 2500 um of
+       M2 stops with "Timestep too small" before anything switches (node a60,
+       M/L 0.908); with the coupling coefficient lowered to 0.5 the deck runs.
+     - minor
+     - Open. The failure is reported and the point gets no value; the bench's
+       lengths and layers do not reach it.
+     - none yet
 

@@ -134,6 +134,8 @@ NoiseSample read_noise_sample(const std::string& path, const std::string& root) 
     return sample;
 }
 
+Listing check_listing(bool passes, bool listed) { return {passes && listed, !passes && !listed}; }
+
 std::set<std::string> pending_keys(const std::string& path, const std::string& prefix) {
     std::ifstream in(path);
     if (!in) throw Error(fmt::format("{}: pending list not found", path));
@@ -238,6 +240,7 @@ int noise_bench(const Setting& setting, const NoiseSample& sample, const NoiseOp
     const double temperature = wire_temp.value;
     const wire::Stack stack = wire::read_stack(sample.stack, setting.kit);
     const std::set<std::string> listed = pending_keys(options.pending, "drivers:noise:");
+    const std::set<std::string> listed_pairs = pending_keys(options.pending, "pairs:noise:");
 
     spice::RunnerOptions runner;
     runner.root = setting.root;
@@ -401,6 +404,8 @@ int noise_bench(const Setting& setting, const NoiseSample& sample, const NoiseOp
 
     // Evaluate every point with the fitted terms
     std::map<std::string, bool> passes;   // own arcs that meet the bounds on every unseen length
+    std::map<std::string, bool> pair_passes;
+    int pairs_stale = 0;
     for (Case& item : cases) {
         bool pass = item.fitted;
         for (Point& point : item.points) {
@@ -421,6 +426,24 @@ int noise_bench(const Setting& setting, const NoiseSample& sample, const NoiseOp
                 pass = false;
         }
         if (!item.pair()) passes[item.arc()] = pass;
+        else pair_passes[item.name()] = pass;
+    }
+
+    // Pairs are reported, not judged, but a pair that misses must stand on
+    // the pending list and a listed pair that meets the bounds must leave it
+    int pairs_unlisted = 0;
+    for (const Case& item : cases) {
+        if (!item.pair()) continue;
+        const std::string key = fmt::format("pairs:noise:{}+{}/{}/{}", item.driver, item.holder, corner.name, edge_name(item.edge));
+        const Listing listing = check_listing(pair_passes[item.name()], listed_pairs.count(key) > 0);
+        if (listing.unlisted) {
+            ++pairs_unlisted;
+            std::cerr << fmt::format("noise: pair {} misses and {} has no row {}\n", item.name(), options.pending, key);
+        }
+        if (listing.stale) {
+            ++pairs_stale;
+            std::cerr << fmt::format("noise: {} is listed in {} but meets the bounds; remove its row\n", key, options.pending);
+        }
     }
 
     // Judge every own arc of the sample but those that the pending list names
@@ -450,7 +473,7 @@ int noise_bench(const Setting& setting, const NoiseSample& sample, const NoiseOp
                                                             own_peak.value, own_peak.where, own_time.value, own_time.where)
                                               : "an unseen point has no value (failed run or unstable fit)";
         if (listed.count(listed_key(item))) {
-            if (passes[item.arc()]) {
+            if (check_listing(passes[item.arc()], true).stale) {
                 ++stale;
                 std::cerr << fmt::format("noise: {} is listed in {} but meets the bounds; remove its row\n", listed_key(item),
                                          options.pending);
@@ -472,6 +495,14 @@ int noise_bench(const Setting& setting, const NoiseSample& sample, const NoiseOp
     models["corner"] = corner.name;
     models["pade"] = pade_form_name(sample.model.form);
     models["input_slew_ps"] = sample.input_slew * 1e12;
+
+    // Record the span that the terms were judged on; outside it they are not
+    // a model of the cell
+    std::vector<double> judged_lengths = sample.training;
+    judged_lengths.insert(judged_lengths.end(), sample.unseen.begin(), sample.unseen.end());
+    models["layers"] = sample.layers;
+    models["length_um"] = {*std::min_element(judged_lengths.begin(), judged_lengths.end()) * 1e6,
+                           *std::max_element(judged_lengths.begin(), judged_lengths.end()) * 1e6};
     models["drivers"] = nlohmann::json::object();
     for (const Case& item : cases) {
         if (item.pair() || !passes[item.arc()]) continue;
@@ -572,7 +603,8 @@ int noise_bench(const Setting& setting, const NoiseSample& sample, const NoiseOp
     fmt::print("noise_points_run = {}\n", run_points);
     fmt::print("noise_points_failed = {}\n", failed);
     fmt::print("noise_arcs_judged = {}\n", judged);
-    fmt::print("noise_stale_pending = {}\n", stale);
+    fmt::print("noise_stale_pending = {}\n", stale + pairs_stale);
+    fmt::print("noise_unlisted_pairs = {}\n", pairs_unlisted);
     if (peak_error.seen)
         std::cerr << fmt::format("noise: worst peak error {:.2f} mV at {}, worst time ratio {:.2f} at {}\n", peak_error.value,
                                  peak_error.where, time_ratio.value, time_ratio.where);

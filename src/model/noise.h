@@ -35,6 +35,14 @@ struct Worst {
     void take(double candidate, const std::string& place);
 };
 
+// What a pending row says about a case: a listed case that meets its bounds
+// is stale, and a case that misses with no row is unlisted
+struct Listing {
+    bool stale = false;
+    bool unlisted = false;
+};
+Listing check_listing(bool passes, bool listed);
+
 // Keys of signoff/pending rows that start with prefix; a missing file is an error
 std::set<std::string> pending_keys(const std::string& path, const std::string& prefix);
 

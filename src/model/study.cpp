@@ -1,6 +1,7 @@
 // Single-net noise study
 #include "model/study.h"
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
@@ -8,6 +9,7 @@
 #include <sstream>
 
 #include <fmt/format.h>
+#include <fmt/ranges.h>
 #include <nlohmann/json.hpp>
 
 #include "common/error.h"
@@ -24,26 +26,42 @@ std::string input_row(const std::string& name, const wire::Input& input, double 
     return fmt::format("| {} | {:.6g} {} | {} |\n", name, input.value * scale, unit, input.source);
 }
 
-// Fitted terms of one arc from the driver models of a noise bench run, if that arc passed
-std::optional<DriverTerms> fitted_terms(const std::string& path, const std::string& driver, Edge edge) {
+// Fitted terms of one arc from the driver models of a noise bench run, if that
+// arc passed and the net lies inside the layers and lengths it was judged on
+std::optional<DriverTerms> fitted_terms(const std::string& path, const std::string& driver, Edge edge,
+                                        const std::string& layer, double length, std::string& why_not) {
     std::ifstream in(path);
-    if (!in) return std::nullopt;
+    if (!in) {
+        why_not = "no driver models at " + path;
+        return std::nullopt;
+    }
     nlohmann::json models;
     try {
         in >> models;
+        const auto& drivers = models.at("drivers");
+        if (!drivers.contains(driver) || !drivers.at(driver).contains(edge_name(edge))) {
+            why_not = "no fitted arc in " + path;
+            return std::nullopt;
+        }
+        const auto layers = models.at("layers").get<std::vector<std::string>>();
+        const auto span = models.at("length_um").get<std::vector<double>>();
+        if (std::find(layers.begin(), layers.end(), layer) == layers.end() || span.size() != 2 ||
+            length * 1e6 < span[0] - 1e-9 || length * 1e6 > span[1] + 1e-9) {
+            why_not = fmt::format("{} at {:g} um lies outside the span the fit was judged on ({} from {:g} to {:g} um)",
+                                  layer, length * 1e6, fmt::format("{}", fmt::join(layers, ", ")), span.at(0), span.at(1));
+            return std::nullopt;
+        }
+        const auto& terms = drivers.at(driver).at(edge_name(edge));
+        DriverTerms found;
+        found.source_resistance = terms.at("source_resistance_ohm").get<double>();
+        found.edge = terms.at("edge_ps").get<double>() * 1e-12;
+        found.start = terms.at("start_ps").get<double>() * 1e-12;
+        found.holding_resistance = terms.at("holding_resistance_ohm").get<double>();
+        if (terms.contains("time_scale")) found.time_scale = terms.at("time_scale").get<double>();
+        return found;
     } catch (const nlohmann::json::exception& error) {
         throw Error(fmt::format("{}: {}", path, error.what()));
     }
-    const auto& drivers = models.at("drivers");
-    if (!drivers.contains(driver) || !drivers.at(driver).contains(edge_name(edge))) return std::nullopt;
-    const auto& terms = drivers.at(driver).at(edge_name(edge));
-    DriverTerms found;
-    found.source_resistance = terms.at("source_resistance_ohm").get<double>();
-    found.edge = terms.at("edge_ps").get<double>() * 1e-12;
-    found.start = terms.at("start_ps").get<double>() * 1e-12;
-    found.holding_resistance = terms.at("holding_resistance_ohm").get<double>();
-    if (terms.contains("time_scale")) found.time_scale = terms.at("time_scale").get<double>();
-    return found;
 }
 
 }  // namespace
@@ -95,12 +113,14 @@ int noise_study(const Setting& setting, const StudyOptions& options) {
         row.line = wire::cold_segments(stack, options.layer, options.length, edge_of_line, temperature.value);
         const DriverTerms start = start_terms(runs, vdd);
 
-        if (std::optional<DriverTerms> fitted = fitted_terms(models, driver.cell.name, edge)) {
+        std::string why_not;
+        if (std::optional<DriverTerms> fitted =
+                fitted_terms(models, driver.cell.name, edge, options.layer, options.length, why_not)) {
             row.terms = *fitted;
             row.terms_source = "fitted, " + models;
         } else {
             row.terms = start;
-            row.terms_source = "start values from the cell's own runs (no fitted arc in " + models + ")";
+            row.terms_source = "start values from the cell's own runs (" + why_not + ")";
         }
         row.model = predict(row.line, row.terms, far_capacitance, vdd, sample.model);
 

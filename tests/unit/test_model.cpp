@@ -359,3 +359,13 @@ TEST(Bound, ElmoreDelayByHand) {
     EXPECT_NEAR(bounded.stop_time, 10e-12 + 25e-12 + 2 * (5e-12 + hand) + 8e-12, 1e-22);
     EXPECT_NEAR(bounded.max_step, 1e-12, 1e-24);
 }
+
+// A row is stale when its case meets the bounds, and a miss with no row is unlisted
+TEST(NoiseSample, ListingOfCases) {
+    EXPECT_TRUE(check_listing(true, true).stale);
+    EXPECT_FALSE(check_listing(true, true).unlisted);
+    EXPECT_TRUE(check_listing(false, false).unlisted);
+    EXPECT_FALSE(check_listing(false, false).stale);
+    EXPECT_FALSE(check_listing(false, true).stale || check_listing(false, true).unlisted);
+    EXPECT_FALSE(check_listing(true, false).stale || check_listing(true, false).unlisted);
+}

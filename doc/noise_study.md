@@ -24,8 +24,9 @@ Run every command from the project root.
 | `make full` | the bench on all 21 drivers at tt, ss and ff, then `signoff run signoff/imtide_full.toml` |
 
 The study takes fitted terms from `build/models/drivers_<corner>.json` when the
-bench has written that driver's arc, and otherwise the start values from the
-cell's own runs. Its report says which.
+bench has written that driver's arc and the net lies inside the layers and
+lengths that the bench judged (M4 and M7, 150 to 2000 um in CI). Otherwise it
+takes the start values from the cell's own runs. Its report says which.
 
 ## Inputs
 
@@ -78,7 +79,9 @@ input to the extremum of the victim's far end. The last lines say, for each
 arc, whether it meets the bounds, misses with its worst errors, or is listed in
 the pending list and not judged. Pairs of two different drivers use the fitted
 terms of the aggressor and the holding resistance of the victim's own fit, and
-are reported but not judged.
+are reported but not judged. The fitted terms are fit parameters of one cell,
+and they combine poorly across cells: every pair of the CI sample misses, and
+each stands on the pending list.
 
 The bench prints these figures, which `signoff/imtide.toml` holds to their
 bounds:
@@ -90,7 +93,8 @@ bounds:
 | `noise_unstable_fits` | 0 | points whose fitted model has a pole with a real part of zero or more |
 | `noise_points_failed` | 0 | ngspice points that failed |
 | `noise_arcs_judged` | at least 1 | arcs of the sample not named in the pending list |
-| `noise_stale_pending` | 0 | listed arcs that now meet the bounds, whose rows must go |
+| `noise_stale_pending` | 0 | listed arcs and pairs that now meet the bounds, whose rows must go |
+| `noise_unlisted_pairs` | 0 | pairs that miss the bounds and stand on no row of the pending list |
 
 The two error figures cover the unseen points that have values. A point
 without one is either unstable or failed, and counts in the row that holds

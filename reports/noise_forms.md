@@ -33,7 +33,8 @@ peak-time error as a share of its bound (1 is the bound).
 
 The runs are `forms-<form>-<kappa>-<corner>` of `imtide bench noise --corner
 <corner> --pade <paper|delayed> --time-scale <0|1> --pending /dev/null`, with
-`tests/cases/noise_sample.toml` otherwise as committed. The four-term paper
+the sample of that time: INVx1_ASAP7_75t_R and BUFx4_ASAP7_75t_R, no pairs,
+and otherwise as `tests/cases/noise_sample.toml` is committed. The four-term paper
 form, which is the plan's, meets no arc. With kappa it meets 9 of the 12, and
 that form is the one that the bench now uses. Note that the form was chosen
 after these results on the unseen lengths were seen, so the unseen lengths of
