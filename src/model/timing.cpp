@@ -251,21 +251,6 @@ std::string utc_now() {
 
 std::string ps(double seconds) { return fmt::format("{:.{}f}", seconds * 1e12, seconds < 10e-12 ? 3 : 1); }
 
-// Wait until no other run holds the worker folders. The runner takes the
-// same lock inside the timed span, and a wait there would count as ngspice time.
-void wait_for_runs(const std::string& build) {
-    const std::string folder = build + "/runs", path = folder + "/.lock";
-    fs::create_directories(folder);
-    int lock = ::open(path.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
-    if (lock < 0) throw Error(fmt::format("cannot open {}: {}", path, std::strerror(errno)));
-    if (::flock(lock, LOCK_EX | LOCK_NB) != 0) {
-        std::cerr << fmt::format("timing: waiting for another run that holds {}\n", path);
-        ::flock(lock, LOCK_EX);
-    }
-    ::flock(lock, LOCK_UN);
-    ::close(lock);
-}
-
 // Run one deck alone and read its figures
 Row time_deck(const TimedDeck& timed, spice::RunnerOptions runner, double vdd) {
     Row row;
@@ -273,7 +258,10 @@ Row time_deck(const TimedDeck& timed, spice::RunnerOptions runner, double vdd) {
     runner.jobs = 1;
     runner.use_cache = false;
     runner.label = fmt::format("timing {}", timed.deck.name);
-    wait_for_runs(runner.build);
+
+    // Wait for any other run before the clock starts, because the runner
+    // takes the same hold inside the timed span
+    { spice::RunFolderLock wait(runner.build, runner.label); }
 
     const double cpu_before = child_cpu_seconds();
     const auto begin = std::chrono::steady_clock::now();

@@ -126,26 +126,31 @@ std::string ngspice_version() {
                             status));
 }
 
+RunFolderLock::RunFolderLock(const std::string& build, const std::string& label) {
+    const fs::path runs = fs::path(build) / "runs";
+    fs::create_directories(runs);
+    const std::string path = (runs / ".lock").string();
+    descriptor_ = ::open(path.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
+    if (descriptor_ < 0) throw Error(fmt::format("cannot open {}: {}", path, std::strerror(errno)));
+    if (::flock(descriptor_, LOCK_EX | LOCK_NB) != 0) {
+        std::cerr << fmt::format("{}: waiting for another run that holds {}\n", label, path);
+        if (::flock(descriptor_, LOCK_EX) != 0) {
+            ::close(descriptor_);
+            throw Error(fmt::format("cannot lock {}: {}", path, std::strerror(errno)));
+        }
+    }
+}
+
+RunFolderLock::~RunFolderLock() { ::close(descriptor_); }
+
 std::vector<std::vector<Result>> run(const std::vector<Deck>& decks, const RunnerOptions& options) {
     if (options.build.empty())
         throw Error("spice runner: no build folder given");
     const std::string version = ngspice_version();
     const fs::path runs = fs::path(options.build) / "runs";
 
-    // Hold the run folders alone; a second process waits here rather than
-    // writing into the same worker folders
-    fs::create_directories(runs);
-    const std::string lock_path = (runs / ".lock").string();
-    int lock_file = ::open(lock_path.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
-    if (lock_file < 0) throw Error(fmt::format("cannot open {}: {}", lock_path, std::strerror(errno)));
-    struct LockGuard {
-        int fd;
-        ~LockGuard() { ::close(fd); }
-    } lock_guard{lock_file};
-    if (::flock(lock_file, LOCK_EX | LOCK_NB) != 0) {
-        std::cerr << fmt::format("{}: waiting for another run that holds {}\n", options.label, lock_path);
-        if (::flock(lock_file, LOCK_EX) != 0) throw Error(fmt::format("cannot lock {}: {}", lock_path, std::strerror(errno)));
-    }
+    // Hold the run folders alone for the whole pool
+    RunFolderLock hold(options.build, options.label);
     const std::string cache = (fs::path(options.build) / "cache").string();
     const std::string label = options.label.empty() ? "spice" : options.label;
 

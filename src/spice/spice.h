@@ -56,6 +56,19 @@ struct RunnerOptions {
     std::vector<std::string> init;  // .spiceinit lines, e.g. "osdi <path>"
 };
 
+// Exclusive hold of <build>/runs, so that two processes never write into the
+// same worker folders. A second holder waits, and says so on stderr.
+class RunFolderLock {
+public:
+    RunFolderLock(const std::string& build, const std::string& label);
+    ~RunFolderLock();
+    RunFolderLock(const RunFolderLock&) = delete;
+    RunFolderLock& operator=(const RunFolderLock&) = delete;
+
+private:
+    int descriptor_ = -1;
+};
+
 // First line of `ngspice -v` that names ngspice; throws when ngspice is missing
 std::string ngspice_version();
 
