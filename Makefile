@@ -5,6 +5,10 @@ JOBS ?= $(shell nproc)
 IMTIDE = $(BUILD)/bin/imtide
 CORNERS = tt ss ff
 CI_CELLS = INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R BUFx4_ASAP7_75t_R NAND2x1_ASAP7_75t_R XOR2x1_ASAP7_75t_R
+KINDS = INVx1 INVx2 BUFx4 NAND2x1 AOI22x1 XOR2x1 MAJx2
+FLAVOURS = R L SL
+FULL_CELLS = $(foreach flavour,$(FLAVOURS),$(foreach kind,$(KINDS),$(kind)_ASAP7_75t_$(flavour)))
+SPEF_KINDS = NAND2x1 XOR2x1 MAJx2
 PACKAGES = cmake g++ make patch libeigen3-dev libtomlplusplus-dev nlohmann-json3-dev libcli11-dev \
            libfmt-dev libgtest-dev zlib1g-dev libssl-dev ccache gnuplot-nox python3
 
@@ -16,7 +20,8 @@ export PDK_ROOT ?= /opt/pdk
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := 1
 
-.PHONY: deps build bin testbin unit pending liberty mapping mapping-tests report-tests spef-reads studies signoff run test full clean
+.PHONY: deps build bin testbin unit pending liberty mapping mapping-tests report-tests spef-reads studies signoff run test \
+        full-liberty full-mapping full-spef-reads full-report full clean
 
 # Install missing Debian packages
 deps:
@@ -60,9 +65,10 @@ liberty: build
 mapping: liberty
 	synth/check_mapping
 
-# Tests of the Liberty error table's generator
+# Tests of the Liberty error tables' generators
 report-tests:
 	tests/tools/test_liberty_report.sh
+	tests/tools/test_liberty_full_report.sh
 
 # Read SPEF pairs with the CI sample's multi-input drivers over Imtide's Liberty
 spef-reads: liberty
@@ -92,13 +98,47 @@ run: liberty
 	$(IMTIDE) study --corner tt --layer M7 --length 1000 --driver BUFx4_ASAP7_75t_R --receiver INVx1_ASAP7_75t_R
 	$(IMTIDE) spef --corner tt --layer M7 --length 1000 --driver BUFx4_ASAP7_75t_R --receiver INVx1_ASAP7_75t_R --out build/spef/study
 
-# Run the whole library of 21 drivers at three corners, then its sign-off
-full: pending
+# Characterise the whole library of 21 driver cells into build/lib-full
+full-liberty: build
+	@for corner in $(CORNERS); do \
+	  echo "full-liberty: characterising 21 cells at $$corner"; \
+	  $(IMTIDE) characterise --corner $$corner --cells $(FULL_CELLS) --run char-full-$$corner \
+	    --library-folder build/lib-full -j $(JOBS) || exit 1; \
+	done
+
+# Map the small design onto each whole library and time it in OpenSTA
+full-mapping: full-liberty
+	synth/check_mapping --build build/full build/lib-full/*/imtide_asap7_*.lib
+
+# Read SPEF pairs of the multi-input drivers of every flavour over the whole library
+full-spef-reads: full-liberty
+	@for corner in $(CORNERS); do \
+	  for flavour in $(FLAVOURS); do \
+	    for kind in $(SPEF_KINDS); do \
+	      driver=$${kind}_ASAP7_75t_$$flavour; \
+	      echo "full-spef-reads: $$driver pair at $$corner"; \
+	      $(IMTIDE) spef --corner $$corner --layer M4 --length 1000 --driver $$driver \
+	        --receiver INVx1_ASAP7_75t_$$flavour --liberty build/lib-full/$$corner/imtide_asap7_$$corner.lib \
+	        --out build/full/spef/$$driver-$$corner > /dev/null || exit 1; \
+	    done; \
+	  done; \
+	done
+
+# Write the whole library's error tables and histograms from its sign-off
+full-report:
+	@mkdir -p build/reports/liberty_full
+	tools/liberty_full_report --signoff build/signoff/imtide_full \
+	  --runs build/reports/char-full-tt build/reports/char-full-ss build/reports/char-full-ff \
+	  --plots build/reports/liberty_full --links liberty_full/ > build/reports/liberty_full.md
+
+# Run the whole library at three corners: Liberty, mapping, SPEF, noise, sign-off
+full: pending full-liberty full-mapping full-spef-reads
 	@for corner in $(CORNERS); do \
 	  echo "full: noise bench at $$corner"; \
 	  $(IMTIDE) bench noise --corner $$corner --sample tests/cases/noise_full.toml --run full-noise-$$corner -j $(JOBS) || exit 1; \
 	done
 	signoff run signoff/imtide_full.toml
+	$(MAKE) full-report
 
 test: unit mapping-tests report-tests signoff
 	@echo "Open items in signoff/pending:"; awk '!/^[[:space:]]*(#|$$)/' signoff/pending

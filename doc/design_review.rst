@@ -7,7 +7,8 @@ covers it. Rows 1 to 12 come from the review of the plan before any design
 work, rows 13 to 17 from a second review of the plan, rows 29 to 45 from a
 read of the Release 1 spine as a new user would use it, and the other rows
 from the project's own measurements, each naming the run that showed it.
-Rows 46 to 50 come from building the driver cells' Liberty.
+Rows 46 to 50 come from building the driver cells' Liberty, and rows 51 and
+52 from running it on the whole library.
 
 A part that is not built yet is marked so, and its case stands on
 ``signoff/pending`` until the part lands with its covering test.
@@ -99,10 +100,10 @@ A part that is not built yet is marked so, and its case stands on
      - serious
      - CI characterises a fixed sample of five cells at three corners, with
        one ngspice process for every arc and edge and one model load for its
-       162 points. The whole library with ``make full`` comes with the next
-       issue.
-     - ``reports/characterisation.md`` (points per core-second and the
-       overhead ratio); CI time on two cores
+       179 points. ``make full`` characterises all 21 cells and signs them
+       off with ``signoff/imtide_full.toml``.
+     - ``reports/characterisation.md`` and ``reports/liberty_full.md``
+       (points per core-second and the overhead ratio); CI time on two cores
    * - 9
      - A fault's copied CMake folder still built into the original folder, so
        the patched copy ran unpatched code.
@@ -527,3 +528,30 @@ A part that is not built yet is marked so, and its case stands on
      - minor
      - The module is ``small_logic``.
      - ``make mapping``
+   * - 51
+     - The default arc took, at each grid point, the side state with the
+       largest delay and that state's transition. The two states of XOR2x1
+       are close in delay and far apart in transition, so the slowest state
+       changed between grid points and the transition table mixed the two.
+       On XOR2x1_ASAP7_75t_SL at ss, A to Y rising, it gave 59.4 ps at
+       140 ps and 4.32 fF, where the states gave 51.2 and 80.2 ps (sign-off
+       of ``imtide_full`` on runs ``char-full-*`` before the fix).
+     - moderate
+     - The default transition is the largest of the side states at each
+       grid point, and the delay stays that of the slowest state. A default
+       arc is judged at every grid-cell centre against the worst state there
+       and leaves its cell out when it misses.
+     - ``CharDefaultArc.*``; the default rows of ``arcs_<corner>.csv``
+   * - 52
+     - The default delay has a kink where two side states cross. The XOR2x1
+       states cross between 11.52 and 23.04 fF, and the default arc from A
+       falling on XOR2x1_ASAP7_75t_SL at ss read 3.2 ps high at 60 ps and
+       17.28 fF, 1.02 of 5 % or 2 ps. Every XOR2x1 flavour reached 0.62 to
+       0.98 at some corner. The sign-off's ``arcs`` check, which simulates
+       one point between grid points per table, passed all 3344 items.
+     - serious
+     - The grid holds 17.28 fF as well, which costs 10 % more points. The
+       worst default arc of the 21 cells is then 0.79, on
+       XOR2x1_ASAP7_75t_SL at ff between 23.04 and 46.08 fF, where its
+       states cross at that corner.
+     - runs ``char-full-tt``, ``-ss`` and ``-ff``; ``CharGrid.CommittedGridReads``

@@ -231,7 +231,7 @@ std::map<State, bool> truth_table(const kit::Kit& kit, const kit::Cell& cell, co
     return truth;
 }
 
-EdgeTables slowest(const std::vector<const EdgeTables*>& states) {
+EdgeTables default_edge(const std::vector<const EdgeTables*>& states) {
     if (states.empty()) throw Error("a default arc needs one side state or more");
     EdgeTables result = *states.front();
     result.delay_checks.clear();
@@ -247,16 +247,60 @@ EdgeTables slowest(const std::vector<const EdgeTables*>& states) {
     for (const EdgeTables* other : states)
         if (!same_shape(other->delay) || !same_shape(other->slew) || !same_shape(other->energy))
             throw Error("side states of one arc must share their grid in every table");
+
+    // Take the largest delay and the largest slew of each grid point
     for (size_t i = 0; i < first.index_1.size(); ++i)
         for (size_t j = 0; j < first.index_2.size(); ++j) {
             const EdgeTables* pick = states.front();
-            for (const EdgeTables* other : states)
+            for (const EdgeTables* other : states) {
                 if (other->delay.values[i][j] > pick->delay.values[i][j]) pick = other;
+                result.slew.values[i][j] = std::max(result.slew.values[i][j], other->slew.values[i][j]);
+            }
             result.delay.values[i][j] = pick->delay.values[i][j];
-            result.slew.values[i][j] = pick->slew.values[i][j];
             result.energy.values[i][j] = pick->energy.values[i][j];
         }
+
+    // Judge the tables between grid points against the worst state there
+    auto worst_checks = [&](std::vector<CheckPoint> EdgeTables::*checks, const Table& table, const char* what) {
+        const std::vector<CheckPoint>& model = states.front()->*checks;
+        for (const EdgeTables* other : states) {
+            const std::vector<CheckPoint>& list = other->*checks;
+            bool same = list.size() == model.size();
+            for (size_t c = 0; same && c < list.size(); ++c)
+                same = list[c].slew == model[c].slew && list[c].load == model[c].load;
+            if (!same) throw Error(fmt::format("side states of one arc must share their {} check points", what));
+        }
+        std::vector<CheckPoint> result_checks;
+        for (size_t c = 0; c < model.size(); ++c) {
+            double simulated = model[c].simulated;
+            for (const EdgeTables* other : states) simulated = std::max(simulated, (other->*checks)[c].simulated);
+            result_checks.push_back({model[c].slew, model[c].load, simulated,
+                                     bilinear(table, model[c].slew, model[c].load, fmt::format("default arc {}", what))});
+        }
+        return result_checks;
+    };
+    result.delay_checks = worst_checks(&EdgeTables::delay_checks, result.delay, "delay");
+    result.slew_checks = worst_checks(&EdgeTables::slew_checks, result.slew, "slew");
     return result;
+}
+
+std::vector<DefaultArc> default_arcs(const CellData& cell) {
+    std::vector<DefaultArc> defaults;
+    for (const std::string& input : cell.inputs) {
+        std::vector<const EdgeTables*> rises, falls;
+        DefaultArc arc{input, {}, {}, false, false};
+        for (const Arc& state : cell.arcs)
+            if (state.input == input) {
+                rises.push_back(&state.rise);
+                falls.push_back(&state.fall);
+                (state.inverting ? arc.negative : arc.positive) = true;
+            }
+        if (rises.empty()) continue;
+        arc.rise = default_edge(rises);
+        arc.fall = default_edge(falls);
+        defaults.push_back(arc);
+    }
+    return defaults;
 }
 
 // Data file

@@ -106,9 +106,19 @@ std::string function_text(const std::vector<std::string>& inputs, const std::map
 std::map<State, bool> truth_table(const kit::Kit& kit, const kit::Cell& cell, const std::vector<std::string>& inputs,
                                   const std::string& output);
 
-// Default arc of one input and one output edge: at each grid point the side
-// state with the largest delay, with that state's slew and energy
-EdgeTables slowest(const std::vector<const EdgeTables*>& states);
+// Default arc of one input and one output edge: at each grid point the
+// largest delay of its side states, the largest slew, and the energy of the
+// state with the largest delay. Its check points hold the worst state's
+// simulated values against the default tables.
+EdgeTables default_edge(const std::vector<const EdgeTables*>& states);
+
+// Default arc of one input over all its side states
+struct DefaultArc {
+    std::string input;
+    EdgeTables rise, fall;   // by output edge
+    bool positive = false, negative = false;   // senses of its side states
+};
+std::vector<DefaultArc> default_arcs(const CellData& cell);
 
 // Data file of a corner in the run folder
 void write_corner_data(const CornerData& data, const std::string& path);

@@ -304,6 +304,17 @@ Outcome characterise(const model::Setting& setting, const kit::Corner& corner, c
             }
             data.arcs.push_back(arc);
         }
+
+        // Name a default arc that misses between grid points
+        if (data.inputs.size() > 1)
+            for (const DefaultArc& fallback : default_arcs(data))
+                for (bool rise : {true, false}) {
+                    const double worst = (rise ? fallback.rise : fallback.fall).worst_ratio();
+                    if (worst > 1)
+                        data.misses.push_back(fmt::format("{} default arc from {} {} misses between grid points by up to {:.2f} "
+                                                          "times 5 % or 2 ps",
+                                                          data.name, fallback.input, rise ? "rise" : "fall", worst));
+                }
         outcome.data.cells.push_back(data);
     }
     return outcome;

@@ -33,25 +33,35 @@ std::string ps(double seconds) { return fmt::format("{:.2f}", seconds * 1e12); }
 // One line per arc and edge with its worst error between grid points
 std::string arcs_csv(const characterization::CornerData& data) {
     std::string text = "cell,input,side,sense,edge,worst_delay_ratio,worst_slew_ratio,worst_at_slew_ps,worst_at_load_ff\n";
-    for (const characterization::CellData& cell : data.cells)
+    auto rows = [&](const std::string& cell, const std::string& input, const std::string& side, const std::string& sense,
+                    const characterization::EdgeTables& edge, bool rise) {
+        double delay = 0, slew = 0;
+        const characterization::CheckPoint* worst = nullptr;
+        for (const auto& point : edge.delay_checks) {
+            delay = std::max(delay, point.error_ratio());
+            if (!worst || point.error_ratio() > worst->error_ratio()) worst = &point;
+        }
+        for (const auto& point : edge.slew_checks) {
+            slew = std::max(slew, point.error_ratio());
+            if (!worst || point.error_ratio() > worst->error_ratio()) worst = &point;
+        }
+        text += fmt::format("{},{},{},{},{},{:.3f},{:.3f},{},{}\n", cell, input, side, sense, rise ? "rise" : "fall", delay, slew,
+                            worst ? ps(worst->slew) : "", worst ? fmt::format("{:.2f}", worst->load * 1e15) : "");
+    };
+    for (const characterization::CellData& cell : data.cells) {
         for (const characterization::Arc& arc : cell.arcs)
-            for (bool rise : {true, false}) {
-                const characterization::EdgeTables& edge = arc.edge(rise);
-                double delay = 0, slew = 0;
-                const characterization::CheckPoint* worst = nullptr;
-                for (const auto& point : edge.delay_checks) {
-                    delay = std::max(delay, point.error_ratio());
-                    if (!worst || point.error_ratio() > worst->error_ratio()) worst = &point;
-                }
-                for (const auto& point : edge.slew_checks) {
-                    slew = std::max(slew, point.error_ratio());
-                    if (!worst || point.error_ratio() > worst->error_ratio()) worst = &point;
-                }
-                text += fmt::format("{},{},{},{},{},{:.3f},{:.3f},{},{}\n", cell.name, arc.input,
-                                    characterization::when_text(arc.side), arc.inverting ? "negative" : "positive",
-                                    rise ? "rise" : "fall", delay, slew, worst ? ps(worst->slew) : "",
-                                    worst ? fmt::format("{:.2f}", worst->load * 1e15) : "");
-            }
+            for (bool rise : {true, false})
+                rows(cell.name, arc.input, characterization::when_text(arc.side), arc.inverting ? "negative" : "positive",
+                     arc.edge(rise), rise);
+
+        // Default arcs of cells whose other inputs matter
+        if (cell.inputs.size() > 1)
+            for (const characterization::DefaultArc& fallback : characterization::default_arcs(cell))
+                for (bool rise : {true, false})
+                    rows(cell.name, fallback.input, "default",
+                         fallback.positive && fallback.negative ? "non-unate" : fallback.negative ? "negative" : "positive",
+                         rise ? fallback.rise : fallback.fall, rise);
+    }
     return text;
 }
 
@@ -65,6 +75,9 @@ std::string summary(const characterization::CornerData& data, const characteriza
     for (const characterization::CellData& cell : data.cells) {
         double worst = 0;
         for (const auto& arc : cell.arcs) worst = std::max({worst, arc.rise.worst_ratio(), arc.fall.worst_ratio()});
+        if (cell.inputs.size() > 1)
+            for (const auto& fallback : characterization::default_arcs(cell))
+                worst = std::max({worst, fallback.rise.worst_ratio(), fallback.fall.worst_ratio()});
         std::string function = cell.function;
         for (size_t at = function.find('|'); at != std::string::npos; at = function.find('|', at + 2)) function.replace(at, 1, "\\|");
         text += fmt::format("| {} | `{}` | {} | {} | {} |\n", cell.name, function, cell.arcs.size(),
@@ -123,19 +136,22 @@ int characterise_command(const model::Setting& setting, const CharacteriseOption
     const int jobs = options.jobs > 0 ? options.jobs : static_cast<int>(std::thread::hardware_concurrency());
     write_text(folder + "/characterisation.md", summary(outcome.data, outcome, wall, liberty.string(), jobs));
 
-    // Print the figures
+    // Print the figures and keep them beside the data
     int written = 0, arcs = 0;
     for (const auto& cell : outcome.data.cells) {
         arcs += static_cast<int>(cell.arcs.size());
         if (cell.misses.empty()) ++written;
         for (const std::string& miss : cell.misses) std::cerr << fmt::format("characterise: {} left out: {}\n", cell.name, miss);
     }
-    std::cout << fmt::format("characterise_cells = {}\ncharacterise_cells_written = {}\ncharacterise_arcs = {}\n",
-                             outcome.data.cells.size(), written, arcs);
-    std::cout << fmt::format("characterise_points = {}\ncharacterise_failed_points = {}\ncharacterise_retried_points = {}\n",
-                             outcome.points, outcome.failures.size(), outcome.retried);
-    std::cout << fmt::format("characterise_wall_s = {:.2f}\ncharacterise_ngspice_cpu_s = {:.2f}\ncharacterise_decks_simulated = {}\n",
-                             wall, outcome.totals.ngspice_cpu_seconds, outcome.totals.decks_simulated);
+    std::string figures = fmt::format("characterise_cells = {}\ncharacterise_cells_written = {}\ncharacterise_arcs = {}\n",
+                                      outcome.data.cells.size(), written, arcs);
+    figures += fmt::format("characterise_points = {}\ncharacterise_failed_points = {}\ncharacterise_retried_points = {}\n",
+                           outcome.points, outcome.failures.size(), outcome.retried);
+    figures += fmt::format("characterise_wall_s = {:.2f}\ncharacterise_ngspice_cpu_s = {:.2f}\ncharacterise_decks_simulated = {}\n",
+                           wall, outcome.totals.ngspice_cpu_seconds, outcome.totals.decks_simulated);
+    figures += fmt::format("characterise_decks_cached = {}\ncharacterise_workers = {}\n", outcome.totals.decks_cached, jobs);
+    write_text(folder + "/figures_" + corner.name + ".txt", figures);
+    std::cout << figures;
     std::cerr << fmt::format("characterise: data {}\ncharacterise: Liberty {}\n", data_path, liberty.string());
     return outcome.failures.empty() ? 0 : 1;
 }

@@ -213,33 +213,25 @@ std::string write_liberty(const CornerData& data, const std::string& library_nam
         text += fmt::format("    pin ({}) {{\n      direction : output;\n      function : \"{}\";\n", cell.output, cell.function);
         text += "      related_power_pin : VDD;\n      related_ground_pin : VSS;\n";
         std::string power;
-        for (const std::string& input : cell.inputs) {
-            std::vector<const Arc*> arcs;
-            for (const Arc& arc : cell.arcs)
-                if (arc.input == input) arcs.push_back(&arc);
-            if (arcs.empty()) continue;
-            bool positive = false, negative = false;
-            for (const Arc* arc : arcs) (arc->inverting ? negative : positive) = true;
-
-            // Arcs of each side state where other inputs matter, then the slowest as default
+        const std::vector<characterization::DefaultArc> defaults = characterization::default_arcs(cell);
+        for (const characterization::DefaultArc& fallback : defaults) {
+            // Arcs of each side state where other inputs matter, then the worst as default
             const bool conditional = cell.inputs.size() > 1;
             if (conditional)
-                for (const Arc* arc : arcs) {
-                    ArcText one = arc_text(input, arc->inverting ? "negative_unate" : "positive_unate", &arc->side, arc->rise,
-                                           arc->fall, "delay_template", "energy_template", units);
+                for (const Arc& arc : cell.arcs) {
+                    if (arc.input != fallback.input) continue;
+                    ArcText one = arc_text(arc.input, arc.inverting ? "negative_unate" : "positive_unate", &arc.side, arc.rise,
+                                           arc.fall, "delay_template", "energy_template", units);
                     text += one.timing;
                     power += one.power;
                 }
-            std::vector<const EdgeTables*> rises, falls;
-            for (const Arc* arc : arcs) {
-                rises.push_back(&arc->rise);
-                falls.push_back(&arc->fall);
-            }
-            const std::string sense = positive && negative ? "non_unate" : negative ? "negative_unate" : "positive_unate";
-            ArcText fallback = arc_text(input, sense, nullptr, characterization::slowest(rises), characterization::slowest(falls),
-                                        "delay_template", "energy_template", units);
-            text += fallback.timing;
-            if (!conditional) power += fallback.power;
+            const std::string sense = fallback.positive && fallback.negative ? "non_unate"
+                                      : fallback.negative                    ? "negative_unate"
+                                                                             : "positive_unate";
+            ArcText written = arc_text(fallback.input, sense, nullptr, fallback.rise, fallback.fall, "delay_template",
+                                       "energy_template", units);
+            text += written.timing;
+            if (!conditional) power += written.power;
         }
         text += power;
         for (const DcTable& table : cell.dc) text += dc_group(table, "dc_current_template", units);

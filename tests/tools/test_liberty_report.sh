@@ -32,7 +32,7 @@ expect_failure() {
 }
 
 # Worst of each cell, the larger share winning whichever comes first, and a
-# default arc held to its nearest side state (50.5 ps, not 40 ps)
+# default arc held to its largest side state (50.5 ps, not 40 ps)
 tools/liberty_report $cases/good > "$out/good.md" || { echo "liberty_report test good: WRONG, it failed"; failed=$((failed + 1)); }
 expect cell_a_worst_is_the_slew "| CELLA | tt | -1.00 ps (-9.09 %) | 0.50 | slew/A-Y/rise | 5.00 % |" "$out/good.md"
 expect cell_b_worst_is_the_slew "| CELLB | tt | +10.00 ps (+5.26 %) | 1.05 | slew/A-Y/fall | 10.00 % |" "$out/good.md"

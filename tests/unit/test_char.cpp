@@ -525,14 +525,15 @@ TEST(CharArcs, MissingOrForeignRowFails) {
 
 // Default arc
 
-TEST(CharSlowest, TakesTheSlowerStatePointByPoint) {
-    // The first state is slower at (10 ps, 4 fF) and (40 ps, 1 fF), the second at the other two points
+TEST(CharDefaultArc, TakesTheLargestDelayAndSlewPointByPoint) {
+    // The first state is slower at (10 ps, 4 fF) and (40 ps, 1 fF), the second at the other two points.
+    // At (10 ps, 4 fF) the second state has the larger slew though the first is slower.
     const EdgeTables first = edge_of({{15, 30}, {22, 41}}, {{5, 9}, {7, 11}}, {{0.5, 0.6}, {0.7, 0.8}});
-    const EdgeTables second = edge_of({{18, 27}, {20, 44}}, {{6, 8}, {6.5, 12}}, {{0.55, 0.58}, {0.66, 0.9}});
-    const std::vector<double> delay = {18, 30, 22, 44}, slew = {6, 9, 7, 12}, energy = {0.55, 0.6, 0.7, 0.9};
+    const EdgeTables second = edge_of({{18, 27}, {20, 44}}, {{6, 10}, {6.5, 12}}, {{0.55, 0.58}, {0.66, 0.9}});
+    const std::vector<double> delay = {18, 30, 22, 44}, slew = {6, 10, 7, 12}, energy = {0.55, 0.6, 0.7, 0.9};
 
     for (const auto& order : {std::vector<const EdgeTables*>{&first, &second}, std::vector<const EdgeTables*>{&second, &first}}) {
-        const EdgeTables result = slowest(order);
+        const EdgeTables result = default_edge(order);
         std::cout << fmt::format("  {} first: delay {:g} ps, slew {:g} ps, energy {:g} fJ\n", order.front() == &first ? "state 1" : "state 2",
                                  fmt::join(flat(result.delay, 1e-12), " "), fmt::join(flat(result.slew, 1e-12), " "),
                                  fmt::join(flat(result.energy, 1e-15), " "));
@@ -544,27 +545,77 @@ TEST(CharSlowest, TakesTheSlowerStatePointByPoint) {
     }
 }
 
-TEST(CharSlowest, MismatchedGridsFail) {
+TEST(CharDefaultArc, ChecksTheWorstStateBetweenGridPoints) {
+    // One check point at the centre (25 ps, 2.5 fF); bilinear of the default
+    // tables there: delay (18 + 30 + 22 + 44) / 4 = 28.5 ps, slew (6 + 10 + 7 + 12) / 4 = 8.75 ps
+    EdgeTables first = edge_of({{15, 30}, {22, 41}}, {{5, 9}, {7, 11}}, {{0.5, 0.6}, {0.7, 0.8}});
+    EdgeTables second = edge_of({{18, 27}, {20, 44}}, {{6, 10}, {6.5, 12}}, {{0.55, 0.58}, {0.66, 0.9}});
+    const double slew = 25e-12, load = 2.5e-15;
+    first.delay_checks = {{slew, load, 27e-12, 0}};
+    second.delay_checks = {{slew, load, 29e-12, 0}};
+    first.slew_checks = {{slew, load, 9.5e-12, 0}};
+    second.slew_checks = {{slew, load, 8e-12, 0}};
+
+    for (const auto& order : {std::vector<const EdgeTables*>{&first, &second}, std::vector<const EdgeTables*>{&second, &first}}) {
+        const EdgeTables result = default_edge(order);
+        ASSERT_EQ(result.delay_checks.size(), 1u);
+        ASSERT_EQ(result.slew_checks.size(), 1u);
+        EXPECT_NEAR(result.delay_checks[0].simulated, 29e-12, 1e-18);
+        EXPECT_NEAR(result.delay_checks[0].table, 28.5e-12, 1e-18);
+        EXPECT_NEAR(result.slew_checks[0].simulated, 9.5e-12, 1e-18);
+        EXPECT_NEAR(result.slew_checks[0].table, 8.75e-12, 1e-18);
+        // 0.75 ps over the 2 ps floor
+        EXPECT_NEAR(result.worst_ratio(), 0.375, 1e-9);
+    }
+
+    // A state whose check points lie elsewhere
+    EdgeTables moved = second;
+    moved.delay_checks[0].load = 3e-15;
+    EXPECT_ERROR_NAMING(default_edge({&first, &moved}), "check points");
+    EdgeTables fewer = second;
+    fewer.slew_checks.clear();
+    EXPECT_ERROR_NAMING(default_edge({&fewer, &first}), "check points");
+}
+
+TEST(CharDefaultArc, OneDefaultPerInputWithItsSenses) {
+    CellData cell;
+    cell.name = "XOR2x1_ASAP7_75t_R";
+    cell.inputs = {"A", "B"};
+    const EdgeTables slow = edge_of({{15, 30}, {22, 41}}, {{5, 9}, {7, 11}}, {{0.5, 0.6}, {0.7, 0.8}});
+    const EdgeTables fast = edge_of({{10, 20}, {12, 31}}, {{4, 8}, {6, 10}}, {{0.4, 0.5}, {0.6, 0.7}});
+    cell.arcs = {arc_of("A", {{"B", false}}, false, fast, fast), arc_of("A", {{"B", true}}, true, slow, fast),
+                 arc_of("B", {{"A", false}}, false, fast, slow)};
+    const std::vector<DefaultArc> defaults = default_arcs(cell);
+    ASSERT_EQ(defaults.size(), 2u);
+    EXPECT_EQ(defaults[0].input, "A");
+    EXPECT_TRUE(defaults[0].positive && defaults[0].negative);
+    expect_near_all(flat(defaults[0].rise.delay, 1e-12), {15, 30, 22, 41}, "A rise delay");
+    EXPECT_EQ(defaults[1].input, "B");
+    EXPECT_TRUE(defaults[1].positive && !defaults[1].negative);
+    expect_near_all(flat(defaults[1].fall.delay, 1e-12), {15, 30, 22, 41}, "B fall delay");
+}
+
+TEST(CharDefaultArc, MismatchedGridsFail) {
     const EdgeTables first = edge_of({{15, 30}, {22, 41}}, {{5, 9}, {7, 11}}, {{0.5, 0.6}, {0.7, 0.8}});
     EdgeTables other_loads = first;
     other_loads.delay.index_2 = {1e-15, 5e-15};
-    EXPECT_ERROR_NAMING(slowest({&first, &other_loads}), "grid");
-    EXPECT_ERROR_NAMING(slowest({&other_loads, &first}), "grid");
+    EXPECT_ERROR_NAMING(default_edge({&first, &other_loads}), "grid");
+    EXPECT_ERROR_NAMING(default_edge({&other_loads, &first}), "grid");
 
     EdgeTables other_slews = first;
     other_slews.delay.index_1 = {10e-12, 80e-12};
-    EXPECT_ERROR_NAMING(slowest({&first, &other_slews}), "grid");
+    EXPECT_ERROR_NAMING(default_edge({&first, &other_slews}), "grid");
 
     // A slew or energy table on another grid than its own delay table
     EdgeTables other_energy = first;
     other_energy.energy.index_2 = {1e-15, 5e-15};
-    EXPECT_ERROR_NAMING(slowest({&first, &other_energy}), "grid");
+    EXPECT_ERROR_NAMING(default_edge({&first, &other_energy}), "grid");
     EdgeTables other_slew = first;
     other_slew.slew.index_1 = {10e-12, 80e-12};
-    EXPECT_ERROR_NAMING(slowest({&first, &other_slew}), "grid");
+    EXPECT_ERROR_NAMING(default_edge({&first, &other_slew}), "grid");
 }
 
-TEST(CharSlowest, EmptyListFails) { EXPECT_ERROR_NAMING(slowest({}), "side state"); }
+TEST(CharDefaultArc, EmptyListFails) { EXPECT_ERROR_NAMING(default_edge({}), "side state"); }
 
 // Grid file
 
@@ -580,7 +631,9 @@ TEST(CharGrid, CommittedGridReads) {
             << slew << " ps";
     EXPECT_NEAR(grid.slews.front(), 5e-12, 1e-24);
     EXPECT_NEAR(grid.slews.back(), 320e-12, 1e-24);
-    EXPECT_EQ(grid.loads.size(), 10u);
+    EXPECT_EQ(grid.loads.size(), 11u);
+    EXPECT_TRUE(std::any_of(grid.loads.begin(), grid.loads.end(), [](double value) { return std::fabs(value - 17.28e-15) < 1e-27; }))
+        << "the load that splits the XOR2x1 default arcs' crossing";
     EXPECT_NEAR(grid.loads.front(), 0.72e-15, 1e-27);
     EXPECT_NEAR(grid.loads.back(), 368.64e-15, 1e-27);
     EXPECT_EQ(grid.input_steps, 10);

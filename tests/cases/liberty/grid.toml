@@ -8,8 +8,16 @@
 # at ff, run char-grid7-ff), which leaves little room for the sign-off's own
 # runs. With them the worst centre of the CI sample is 0.42 (runs char-ci-tt,
 # char-ci-ss and char-ci-ff).
+#
+# The load 17.28 fF is added for the default arcs of XOR2x1. Their delay is the
+# larger of the two side states' at each grid point, and the two cross between
+# 11.52 and 23.04 fF, so the bilinear value at the centre of that cell ran up
+# to 3.2 ps over the slower state. XOR2x1_ASAP7_75t_SL at ss, A to Y falling,
+# missed by 1.02 of 5 % or 2 ps at 60 ps and 17.28 fF, and every flavour of
+# XOR2x1 reached 0.62 to 0.98 at some corner (runs char-full-tt, char-full-ss
+# and char-full-ff on the grid without it).
 slews_ps = [5, 10, 20, 40, 80, 120, 160, 240, 320]
-loads_ff = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64]
+loads_ff = [0.72, 1.44, 2.88, 5.76, 11.52, 17.28, 23.04, 46.08, 92.16, 184.32, 368.64]
 
 # Input transition of the pin capacitance runs
 capacitance_slew_ps = 20

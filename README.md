@@ -43,8 +43,12 @@ that the make targets call:
 | `spef` | the SPEF and Verilog of a cold pair, read into OpenSTA over Imtide's own Liberty of the corner |
 | `bench timing` | the cost of one deck of each kind on one core |
 
-`make full` runs the noise bench on all 21 driver cells at the three corners
-and then `signoff run signoff/imtide_full.toml`. `.ci/run` calls `make test`. The study's report is written to
+`make full` characterises all 21 driver cells at the three corners into
+`build/lib-full/<corner>/`, maps the small design onto each of those libraries,
+reads SPEF pairs of NAND2x1, XOR2x1 and MAJx2 in every flavour over them, runs
+the noise bench on the 21 cells, then `signoff run signoff/imtide_full.toml`,
+and last writes the error tables and histograms of `reports/liberty_full.md`
+to `build/reports/liberty_full/`. `.ci/run` calls `make test`. The study's report is written to
 `build/reports/study/study.md`, and each bench run writes Markdown and CSV to
 `build/reports/<run>/`. How the cells are characterised and what their Liberty
 holds is in `doc/characterisation.md`.
@@ -89,8 +93,9 @@ Every package named for the project was served by Debian.
 | `synth/` | Yosys script and the mapping check of each written library |
 | `sta/` | OpenSTA scripts: the SPEF read and the timing of the mapped design |
 | `templates/` | SPICE deck templates |
-| `tools/` | generators of committed inputs: the ASAP7 stack file, the thermal hand values, the paper's Table 2 fixture and the random draw of lengths |
+| `tools/` | generators of committed inputs (the ASAP7 stack file, the thermal hand values, the paper's Table 2 fixture and the random draw of lengths) and of the Liberty error reports (`liberty_report` for the CI sample and `liberty_full_report` for the whole library, which share `liberty_errors.py`) |
 | `tests/unit/` | GoogleTest sources |
+| `tests/tools/` | tests of the Liberty error reports on the made-up sign-off runs in `tests/cases/liberty_report` and `tests/cases/liberty_full_report` |
 | `tests/cases/` | inputs that the project writes (stack file, bench lengths and sample, the random draw of lengths, test decks, the Liberty grid, the mapping design and the test libraries of the mapping check) |
 | `signoff/` | `imtide.toml`, `imtide_full.toml`, `imtide.limits.toml` (locked copy) and `pending` |
 | `doc/` | user guides (`noise_study.md`, `characterisation.md`) and design review table |

@@ -24,7 +24,7 @@ error of each arc and edge, and `characterisation.md` with a line per cell.
 | `function` | minimal sum of products of the cell's truth table, from a switch-level evaluation of the kit netlist, or the negation of one of its complement when that is shorter |
 | `area` | width times height of the cell's LEF macro |
 | pin capacitance | charge that an ideal 20 ps ramp delivers into the pin over each edge, over the swing, with the other inputs at the first side state that lets the output follow the pin |
-| `timing` | one arc per input and side state (`when`, with its `sdf_cond`), and a default arc that holds, at each grid point, the side state with the largest delay and that state's transition |
+| `timing` | one arc per input and side state (`when`, with its `sdf_cond`), and a default arc that holds, at each grid point, the largest delay and the largest transition of the side states |
 | `internal_power` | supply energy of the arc run less the leakage over the run and, for a rising output, the load's C V^2 |
 | `leakage_power` | VDD times the supply current at the operating point of every input state, each input held by a source of its own |
 | `ccsn_last_stage` | `dc_current` over the related input pin's voltage (0 to VDD) and the forced output voltage (-0.3 to 1.3 VDD), with the side pins held; positive into the output pin; `miller_cap_rise` and `miller_cap_fall` from a 1 GHz small signal on the input with the output held low and high |
@@ -51,11 +51,13 @@ The grid is in `tests/cases/liberty/grid.toml`. Index 1 is the input
 transition and index 2 the total output load. It starts from the kit's 7 x 7
 template, adds the loads 92.16, 184.32 and 368.64 fF to cover the effective
 capacitance of a 2400 um line, and adds the transitions 120 and 240 ps, which
-hold the table error between grid points below half the bound.
+hold the table error between grid points below half the bound. The load
+17.28 fF is there for the default arcs of XOR2x1, whose two side states
+cross in delay between 11.52 and 23.04 fF (see below).
 
 Every arc and output edge is one ngspice process (`templates/arc_grid.sp`)
 that loops over the grid points and the centre of every grid cell with
-`alterparam`, so one model load serves 162 points. The input is a straight
+`alterparam`, so one model load serves 179 points. The input is a straight
 ramp whose share between the slew thresholds equals the table's transition,
 as the sign-off's own runs drive it. Delay is taken between the 50 % points
 and the transition between the 10 and 90 % points of the header, divided by
@@ -75,10 +77,27 @@ at the stop time, leaves its cell out of the Liberty with the point named.
 
 At the centre of every grid cell the arc is simulated again and compared with
 the bilinear value of its tables. The worst error, as a share of 5 % or 2 ps,
-is kept with each arc in the data file. An arc over 1 leaves its cell out of
-the Liberty with its error, and the cell then stands in `signoff/pending` as
-`imtide:liberty:CELL/CORNER/present`. The sign-off's `arcs` check simulates
-the written tables again on its own, at grid points and between them.
+is kept with each arc in the data file. A default arc is judged at the same
+centres against the slowest side state there, and against the largest
+transition. An arc or default arc over 1 leaves its cell out of the Liberty
+with its error, and the cell then stands in `signoff/pending` as
+`imtide:liberty:CELL/CORNER/present` (or `imtide_full:` for `make full`).
+The sign-off's `arcs` check simulates the written tables again on its own, at
+one grid point, one point between them and each sharp bend of every table.
+
+The default arc's transition is the largest of the side states, not the
+transition of the slowest state. Where two states are close in delay but far
+apart in transition, the slowest state changes from one grid point to the
+next, and a table of that state's transition mixes the two between grid
+points. On XOR2x1_ASAP7_75t_SL at ss, A to Y rising, such a table gave
+59.4 ps at 140 ps and 4.32 fF, where the sign-off's runs of the two states
+gave 51.2 and 80.2 ps.
+
+The default delay has a kink where two side states cross, and a grid cell
+that holds the crossing reads high in its middle. The XOR2x1 arcs cross
+between 11.52 and 23.04 fF, where the default arc from A falling on
+XOR2x1_ASAP7_75t_SL at ss read 3.2 ps (1.02 of the bound) over the slower
+state at 60 ps and 17.28 fF. The grid therefore holds 17.28 fF as well.
 
 ## What the sign-off leaves to the project
 
@@ -103,3 +122,23 @@ from outside the library or no reported path fails the check. abc needs an
 inverter, a buffer and three kinds of cell, so a library that loses too many
 cells fails here. `make spef-reads` writes the SPEF of NAND2x1 and XOR2x1
 pairs and reads it into OpenSTA over Imtide's own Liberty at each corner.
+
+## The whole library
+
+`make full` characterises the seven kinds in the R, L and SL flavours at tt,
+ss and ff (runs `char-full-<corner>`) and writes one Liberty of 21 cells per
+corner to `build/lib-full/<corner>/`, apart from the CI sample's files. It then
+maps the small design onto each of the three libraries, reads SPEF pairs of
+NAND2x1, XOR2x1 and MAJx2 in every flavour over them, and runs
+`signoff run signoff/imtide_full.toml`, whose `[library] cells` names all 21.
+A cell that the characteriser leaves out stands in `signoff/pending` as
+`imtide_full:liberty:CELL/CORNER/present` with its error.
+
+`make full-report` then writes `build/reports/liberty_full.md` and the
+histograms under `build/reports/liberty_full/` with
+`tools/liberty_full_report`. The report gives every cell's state at every
+corner, the worst delay and transition of each kind, flavour and corner
+against the sign-off's ngspice runs with the median against the kit's tables,
+and the run time. The histograms show the signed error per flavour and per
+corner, against ngspice and against the kit. The committed copy of the last
+run is `reports/liberty_full.md`.
