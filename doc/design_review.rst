@@ -541,7 +541,8 @@ A part that is not built yet is marked so, and its case stands on
        grid point, and the delay stays that of the slowest state. A default
        arc is judged at every grid-cell centre against the worst state there
        and leaves its cell out when it misses.
-     - ``CharDefaultArc.*``; the default rows of ``arcs_<corner>.csv``
+     - ``CharDefaultArc.*`` (a default arc just past and just under the
+       bound); the default rows of ``arcs_<corner>.csv``
    * - 52
      - The default delay has a kink where two side states cross. The XOR2x1
        states cross between 11.52 and 23.04 fF, and the default arc from A

@@ -303,6 +303,25 @@ std::vector<DefaultArc> default_arcs(const CellData& cell) {
     return defaults;
 }
 
+std::vector<std::string> misses_between_grid_points(const CellData& cell) {
+    std::vector<std::string> misses;
+    auto judge = [&](const EdgeTables& edge, const std::string& owner) {
+        const double worst = edge.worst_ratio();
+        if (worst > 1) misses.push_back(fmt::format("{} misses between grid points by up to {:.2f} times 5 % or 2 ps", owner, worst));
+    };
+    for (const Arc& arc : cell.arcs)
+        for (bool rise : {true, false})
+            judge(arc.edge(rise), fmt::format("{} from {} {}", cell.name, arc.input, rise ? "rise" : "fall"));
+
+    // Judge default arcs where other inputs matter; a single input's is its only arc
+    if (cell.inputs.size() > 1)
+        for (const DefaultArc& fallback : default_arcs(cell))
+            for (bool rise : {true, false})
+                judge(rise ? fallback.rise : fallback.fall,
+                      fmt::format("{} default arc from {} {}", cell.name, fallback.input, rise ? "rise" : "fall"));
+    return misses;
+}
+
 // Data file
 namespace {
 

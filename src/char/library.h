@@ -120,6 +120,10 @@ struct DefaultArc {
 };
 std::vector<DefaultArc> default_arcs(const CellData& cell);
 
+// Arcs and default arcs whose check points miss 5 % or 2 ps, each named with
+// its worst share of that bound
+std::vector<std::string> misses_between_grid_points(const CellData& cell);
+
 // Data file of a corner in the run folder
 void write_corner_data(const CornerData& data, const std::string& path);
 CornerData read_corner_data(const std::string& path);

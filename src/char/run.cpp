@@ -297,24 +297,12 @@ Outcome characterise(const model::Setting& setting, const kit::Corner& corner, c
                                                 bilinear(edge.slew, checks[c].first, checks[c].second, owner + " slew")});
                 }
 
-                // Name a table that misses between grid points
-                const double worst = edge.worst_ratio();
-                if (worst > 1)
-                    data.misses.push_back(fmt::format("{} misses between grid points by up to {:.2f} times 5 % or 2 ps", owner, worst));
             }
             data.arcs.push_back(arc);
         }
 
-        // Name a default arc that misses between grid points
-        if (data.inputs.size() > 1)
-            for (const DefaultArc& fallback : default_arcs(data))
-                for (bool rise : {true, false}) {
-                    const double worst = (rise ? fallback.rise : fallback.fall).worst_ratio();
-                    if (worst > 1)
-                        data.misses.push_back(fmt::format("{} default arc from {} {} misses between grid points by up to {:.2f} "
-                                                          "times 5 % or 2 ps",
-                                                          data.name, fallback.input, rise ? "rise" : "fall", worst));
-                }
+        // Name the tables that miss between grid points
+        for (const std::string& miss : misses_between_grid_points(data)) data.misses.push_back(miss);
         outcome.data.cells.push_back(data);
     }
     return outcome;

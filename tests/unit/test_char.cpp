@@ -595,6 +595,49 @@ TEST(CharDefaultArc, OneDefaultPerInputWithItsSenses) {
     expect_near_all(flat(defaults[1].fall.delay, 1e-12), {15, 30, 22, 41}, "B fall delay");
 }
 
+TEST(CharDefaultArc, MissesNameArcsAndDefaultsJustPastTheBound) {
+    // Two side states of A whose own centres pass; the default delay at the
+    // centre reads the bilinear 28.5 ps of its table against the slower state.
+    // 2 ps is the bound below 40 ps, so 26.49 ps misses by 1.005 and 26.51 ps
+    // passes at 0.995.
+    auto cell_with = [](double slower_centre_ps) {
+        EdgeTables first = edge_of({{15, 30}, {22, 41}}, {{5, 9}, {7, 11}}, {{0.5, 0.6}, {0.7, 0.8}});
+        EdgeTables second = edge_of({{18, 27}, {20, 44}}, {{6, 10}, {6.5, 12}}, {{0.55, 0.58}, {0.66, 0.9}});
+        const double slew = 25e-12, load = 2.5e-15;
+        for (EdgeTables* edge : {&first, &second}) edge->slew_checks = {{slew, load, 9e-12, 9e-12}};
+        first.delay_checks = {{slew, load, 26e-12, 27e-12}};
+        second.delay_checks = {{slew, load, slower_centre_ps * 1e-12, slower_centre_ps * 1e-12}};
+        CellData cell;
+        cell.name = "NAND2x1_ASAP7_75t_R";
+        cell.inputs = {"A", "B"};
+        cell.arcs = {arc_of("A", {{"B", true}}, true, first, first), arc_of("A", {{"B", false}}, true, second, second)};
+        return cell;
+    };
+
+    const std::vector<std::string> past = misses_between_grid_points(cell_with(26.49));
+    ASSERT_EQ(past.size(), 2u) << fmt::format("{}", fmt::join(past, "; "));
+    EXPECT_NE(past[0].find("NAND2x1_ASAP7_75t_R default arc from A rise misses between grid points by up to 1.00"), std::string::npos)
+        << past[0];
+    EXPECT_NE(past[1].find("default arc from A fall"), std::string::npos) << past[1];
+    EXPECT_TRUE(misses_between_grid_points(cell_with(26.51)).empty());
+
+    // A side-state arc past the bound is named as an arc of its own
+    CellData arc_miss = cell_with(26.51);
+    arc_miss.arcs[0].rise.delay_checks[0].table = 29.1e-12;
+    const std::vector<std::string> own = misses_between_grid_points(arc_miss);
+    ASSERT_EQ(own.size(), 1u);
+    EXPECT_NE(own[0].find("NAND2x1_ASAP7_75t_R from A rise misses between grid points by up to 1.55"), std::string::npos) << own[0];
+
+    // A single input's default is its own arc and is not named twice
+    CellData inverter = cell_with(26.51);
+    inverter.name = "INVx1_ASAP7_75t_R";
+    inverter.inputs = {"A"};
+    inverter.arcs.resize(1);
+    inverter.arcs[0].side.clear();
+    inverter.arcs[0].rise.delay_checks[0].table = 29.1e-12;
+    EXPECT_EQ(misses_between_grid_points(inverter).size(), 1u);
+}
+
 TEST(CharDefaultArc, MismatchedGridsFail) {
     const EdgeTables first = edge_of({{15, 30}, {22, 41}}, {{5, 9}, {7, 11}}, {{0.5, 0.6}, {0.7, 0.8}});
     EdgeTables other_loads = first;
