@@ -303,22 +303,30 @@ std::vector<DefaultArc> default_arcs(const CellData& cell) {
     return defaults;
 }
 
-std::vector<std::string> misses_between_grid_points(const CellData& cell) {
-    std::vector<std::string> misses;
-    auto judge = [&](const EdgeTables& edge, const std::string& owner) {
-        const double worst = edge.worst_ratio();
-        if (worst > 1) misses.push_back(fmt::format("{} misses between grid points by up to {:.2f} times 5 % or 2 ps", owner, worst));
-    };
+std::vector<JudgedEdge> judged_edges(const CellData& cell) {
+    std::vector<JudgedEdge> edges;
     for (const Arc& arc : cell.arcs)
         for (bool rise : {true, false})
-            judge(arc.edge(rise), fmt::format("{} from {} {}", cell.name, arc.input, rise ? "rise" : "fall"));
-
-    // Judge default arcs where other inputs matter; a single input's is its only arc
+            edges.push_back({arc.input, when_text(arc.side), arc.inverting ? "negative" : "positive", rise, arc.edge(rise)});
     if (cell.inputs.size() > 1)
-        for (const DefaultArc& fallback : default_arcs(cell))
+        for (const DefaultArc& fallback : default_arcs(cell)) {
+            const std::string sense = fallback.positive && fallback.negative ? "non-unate"
+                                      : fallback.negative                    ? "negative"
+                                                                             : "positive";
             for (bool rise : {true, false})
-                judge(rise ? fallback.rise : fallback.fall,
-                      fmt::format("{} default arc from {} {}", cell.name, fallback.input, rise ? "rise" : "fall"));
+                edges.push_back({fallback.input, "default", sense, rise, rise ? fallback.rise : fallback.fall});
+        }
+    return edges;
+}
+
+std::vector<std::string> misses_between_grid_points(const CellData& cell) {
+    std::vector<std::string> misses;
+    for (const JudgedEdge& edge : judged_edges(cell)) {
+        const double worst = edge.tables.worst_ratio();
+        if (worst <= 1) continue;
+        misses.push_back(fmt::format("{}{} from {} {} misses between grid points by up to {:.2f} times 5 % or 2 ps", cell.name,
+                                     edge.side == "default" ? " default arc" : "", edge.input, edge.rise ? "rise" : "fall", worst));
+    }
     return misses;
 }
 

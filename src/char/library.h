@@ -120,8 +120,20 @@ struct DefaultArc {
 };
 std::vector<DefaultArc> default_arcs(const CellData& cell);
 
-// Arcs and default arcs whose check points miss 5 % or 2 ps, each named with
-// its worst share of that bound
+// One output edge that the checks between grid points judge: an arc of one
+// side state, or a default arc where other inputs matter (a single input's
+// default is its only arc)
+struct JudgedEdge {
+    std::string input;
+    std::string side;    // when text of the side state, or "default"
+    std::string sense;   // positive, negative or non-unate
+    bool rise = false;
+    EdgeTables tables;
+};
+std::vector<JudgedEdge> judged_edges(const CellData& cell);
+
+// Judged edges whose check points miss 5 % or 2 ps, each named with its worst
+// share of that bound
 std::vector<std::string> misses_between_grid_points(const CellData& cell);
 
 // Data file of a corner in the run folder

@@ -33,35 +33,22 @@ std::string ps(double seconds) { return fmt::format("{:.2f}", seconds * 1e12); }
 // One line per arc and edge with its worst error between grid points
 std::string arcs_csv(const characterization::CornerData& data) {
     std::string text = "cell,input,side,sense,edge,worst_delay_ratio,worst_slew_ratio,worst_at_slew_ps,worst_at_load_ff\n";
-    auto rows = [&](const std::string& cell, const std::string& input, const std::string& side, const std::string& sense,
-                    const characterization::EdgeTables& edge, bool rise) {
-        double delay = 0, slew = 0;
-        const characterization::CheckPoint* worst = nullptr;
-        for (const auto& point : edge.delay_checks) {
-            delay = std::max(delay, point.error_ratio());
-            if (!worst || point.error_ratio() > worst->error_ratio()) worst = &point;
+    for (const characterization::CellData& cell : data.cells)
+        for (const characterization::JudgedEdge& edge : characterization::judged_edges(cell)) {
+            double delay = 0, slew = 0;
+            const characterization::CheckPoint* worst = nullptr;
+            for (const auto& point : edge.tables.delay_checks) {
+                delay = std::max(delay, point.error_ratio());
+                if (!worst || point.error_ratio() > worst->error_ratio()) worst = &point;
+            }
+            for (const auto& point : edge.tables.slew_checks) {
+                slew = std::max(slew, point.error_ratio());
+                if (!worst || point.error_ratio() > worst->error_ratio()) worst = &point;
+            }
+            text += fmt::format("{},{},{},{},{},{:.3f},{:.3f},{},{}\n", cell.name, edge.input, edge.side, edge.sense,
+                                edge.rise ? "rise" : "fall", delay, slew, worst ? ps(worst->slew) : "",
+                                worst ? fmt::format("{:.2f}", worst->load * 1e15) : "");
         }
-        for (const auto& point : edge.slew_checks) {
-            slew = std::max(slew, point.error_ratio());
-            if (!worst || point.error_ratio() > worst->error_ratio()) worst = &point;
-        }
-        text += fmt::format("{},{},{},{},{},{:.3f},{:.3f},{},{}\n", cell, input, side, sense, rise ? "rise" : "fall", delay, slew,
-                            worst ? ps(worst->slew) : "", worst ? fmt::format("{:.2f}", worst->load * 1e15) : "");
-    };
-    for (const characterization::CellData& cell : data.cells) {
-        for (const characterization::Arc& arc : cell.arcs)
-            for (bool rise : {true, false})
-                rows(cell.name, arc.input, characterization::when_text(arc.side), arc.inverting ? "negative" : "positive",
-                     arc.edge(rise), rise);
-
-        // Default arcs of cells whose other inputs matter
-        if (cell.inputs.size() > 1)
-            for (const characterization::DefaultArc& fallback : characterization::default_arcs(cell))
-                for (bool rise : {true, false})
-                    rows(cell.name, fallback.input, "default",
-                         fallback.positive && fallback.negative ? "non-unate" : fallback.negative ? "negative" : "positive",
-                         rise ? fallback.rise : fallback.fall, rise);
-    }
     return text;
 }
 
@@ -74,10 +61,7 @@ std::string summary(const characterization::CornerData& data, const characteriza
     text += "| Cell | Function | Arcs | Worst between grid points (share of 5 % or 2 ps) | Written |\n|---|---|---|---|---|\n";
     for (const characterization::CellData& cell : data.cells) {
         double worst = 0;
-        for (const auto& arc : cell.arcs) worst = std::max({worst, arc.rise.worst_ratio(), arc.fall.worst_ratio()});
-        if (cell.inputs.size() > 1)
-            for (const auto& fallback : characterization::default_arcs(cell))
-                worst = std::max({worst, fallback.rise.worst_ratio(), fallback.fall.worst_ratio()});
+        for (const auto& edge : characterization::judged_edges(cell)) worst = std::max(worst, edge.tables.worst_ratio());
         std::string function = cell.function;
         for (size_t at = function.find('|'); at != std::string::npos; at = function.find('|', at + 2)) function.replace(at, 1, "\\|");
         text += fmt::format("| {} | `{}` | {} | {} | {} |\n", cell.name, function, cell.arcs.size(),
