@@ -364,7 +364,8 @@ TEST(WireStack, CapacitanceAgainstPlatform) {
         const double own = (values.ground_capacitance + values.coupling_capacitance) * 1e9;
         comparisons.push_back({entry.layer, own, *entry.capacitance});
     }
-    expect_within_platform("stack_capacitance", "fF/um (Cg + Cc)", "fF/um", comparisons);
+    expect_within_platform("stack_capacitance", "fF/um (Cg + Cc, one ground plane and one neighbour)", "fF/um",
+                           comparisons);
 }
 
 // Equations 14 to 17

@@ -61,9 +61,9 @@ The bench also prices every single-driver ladder point of `tests/cases/noise_sam
 
 In this run a coupled ladder with cells cost about 0.5 ms per time point on one core. Its time points are set by the stop time, which grows with the line's Elmore delay and so with its length. A 100 um point took 0.12 s and a 2000 um point 2.0 s. The linear ladder with the same 46 segments, stop time and step took a fifth as long, so the cells set the cost and the segment count hardly does.
 
-The noise stage in the "Budgets" section of "Imtide architecture" allows 10 minutes on two cores for 648 points, which is 1.85 core-seconds a point. The estimate above averages 0.85 s a point at tt (136 s for 160 points). The sample also has 40 pair points a corner (two pairs on the five unseen lengths), and at the same average they add about 34 s. If ss and ff cost as much as tt, the 600 points of three corners need about 8.5 core-minutes, or 4.3 minutes on two cores, inside the stage's 10 minutes.
+The estimate above averages 0.85 s a point at tt (136 s for 160 points). The sample also has 40 pair points a corner (two pairs on the five unseen lengths), and at the same average they add about 34 s. If ss and ff cost as much as tt, the 600 points of three corners need about 8.5 core-minutes, or 4.3 minutes on two cores.
 
-The wall times of the arcs and the per-time-point cost of the 2000 um ladder are about half of those in run `timing-issue2`, which ran at a load average of about 12. The per-point figures in "Budgets" match that run, so they are on the high side of what this run measured. The cost on the CI machine is not known from either run.
+The wall times of the arcs and the per-time-point cost of the 2000 um ladder are about half of those in run `timing-issue2`, which ran at a load average of about 12. The cost on the CI machine is not known from either run.
 
 ## What was run and what was not
 
