@@ -17,8 +17,7 @@ namespace imtide::characterization {
 
 namespace {
 
-using model::number;
-
+using deck::number;
 
 std::vector<double> read_axis(const toml::table& table, const std::string& key, double scale, const std::string& path) {
     const toml::array* array = table[key].as_array();
@@ -147,8 +146,8 @@ double full_ramp(const kit::LibertyHeader& header, double slew, bool rise) {
     return slew * header.slew_derate / ((upper - lower) / 100);
 }
 
-model::CellUse arc_use(const kit::Cell& cell, const std::string& netlist, const std::string& output, const ArcSense& arc) {
-    model::CellUse use;
+deck::CellUse arc_use(const kit::Cell& cell, const std::string& netlist, const std::string& output, const ArcSense& arc) {
+    deck::CellUse use;
     use.cell = cell;
     use.netlist = netlist;
     use.input = arc.input;
@@ -158,10 +157,10 @@ model::CellUse arc_use(const kit::Cell& cell, const std::string& netlist, const 
     return use;
 }
 
-spice::Deck leakage_deck(const model::Setting& setting, const kit::Corner& corner, const kit::Cell& cell,
+spice::Deck leakage_deck(const deck::Setting& setting, const kit::Corner& corner, const kit::Cell& cell,
                          const std::string& netlist, const State& state) {
     const double vdd = corner.header.voltage;
-    model::CellUse use;
+    deck::CellUse use;
     use.cell = cell;
     use.netlist = netlist;
     const std::vector<std::string> outputs = signal_pins(cell, "OUTPUT");
@@ -174,10 +173,10 @@ spice::Deck leakage_deck(const model::Setting& setting, const kit::Corner& corne
         sources.push_back(fmt::format("vin_{0} in_{0} 0 {1}", pin, number(level ? vdd : 0.0)));
     }
 
-    std::map<std::string, std::string> fields = model::corner_fields(corner, {netlist});
+    std::map<std::string, std::string> fields = deck::corner_fields(corner, {netlist});
     fields["title"] = fmt::format("{} {} {}", cell.name, corner.name, when_text(state));
     fields["inputs"] = join(sources);
-    fields["cell"] = model::instance_line(use, "xcell", nodes);
+    fields["cell"] = deck::instance_line(use, "xcell", nodes);
     fields["nodeset"] = join(setting.kit.nodeset_lines(cell, "xcell", state, vdd, output_nodes));
 
     spice::Deck deck;
@@ -193,7 +192,7 @@ spice::Deck leakage_deck(const model::Setting& setting, const kit::Corner& corne
     return deck;
 }
 
-spice::Deck arc_deck(const model::Setting& setting, const kit::Corner& corner, const model::CellUse& use, bool output_rise,
+spice::Deck arc_deck(const deck::Setting& setting, const kit::Corner& corner, const deck::CellUse& use, bool output_rise,
                      const std::vector<std::pair<double, double>>& points, double resistance, const std::string& tag_prefix,
                      double step_scale) {
     if (!(resistance > 0) || !std::isfinite(resistance))
@@ -201,11 +200,11 @@ spice::Deck arc_deck(const model::Setting& setting, const kit::Corner& corner, c
                                 resistance));
     const kit::LibertyHeader& h = corner.header;
     const double vdd = h.voltage;
-    const bool input_after = model::input_for_output(use, output_rise);
+    const bool input_after = deck::input_for_output(use, output_rise);
     const double input_start = 10e-12;
     const std::string side = when_text(use.side);
 
-    std::map<std::string, std::string> fields = model::corner_fields(corner, {use.netlist});
+    std::map<std::string, std::string> fields = deck::corner_fields(corner, {use.netlist});
     fields["title"] = fmt::format("{} {} from {}{} output {}", use.cell.name, corner.name, use.input,
                                   side.empty() ? "" : " with " + side, output_rise ? "rise" : "fall");
     fields["input_start"] = number(input_start);
@@ -221,8 +220,8 @@ spice::Deck arc_deck(const model::Setting& setting, const kit::Corner& corner, c
         sources.push_back(fmt::format("vside_{0} side_{0} 0 {1}", pin, number(level ? vdd : 0.0)));
     }
     fields["sides"] = join(sources);
-    fields["cell"] = model::instance_line(use, "xcell", nodes);
-    fields["nodeset"] = join(model::cell_nodeset(setting, use, "xcell", !input_after, vdd));
+    fields["cell"] = deck::instance_line(use, "xcell", nodes);
+    fields["nodeset"] = join(deck::cell_nodeset(setting, use, "xcell", !input_after, vdd));
 
     spice::Deck deck;
     deck.name = fmt::format("arc_{}_{}_{}", use.cell.name, corner.name, use.input);
@@ -248,7 +247,7 @@ spice::Deck arc_deck(const model::Setting& setting, const kit::Corner& corner, c
         // above 10 ps or a third of the ramp gave "Timestep too small"
         // inside XOR2x1, so they are held to 10 ps and a fifth of the ramp.
         const double settle = resistance * (load + 2e-15);
-        const double stop = model::printed(input_start + ramp + 50e-12 + 6 * settle);
+        const double stop = deck::printed(input_start + ramp + 50e-12 + 6 * settle);
         const double max_step = step_scale * std::min({settle / 10, ramp / 5, 10e-12});
 
         spice::Point point;

@@ -5,7 +5,7 @@
 #include <vector>
 
 #include "char/library.h"
-#include "model/decks.h"
+#include "deck/setting.h"
 #include "spice/spice.h"
 
 namespace imtide::characterization {
@@ -40,7 +40,7 @@ struct Outcome {
 // Characterises the named cells at one corner. A cell with a failed point or
 // an arc whose table misses between grid points gets a miss; nothing is
 // filled in for a failed point.
-Outcome characterise(const model::Setting& setting, const kit::Corner& corner, const std::vector<std::string>& cells,
+Outcome characterise(const deck::Setting& setting, const kit::Corner& corner, const std::vector<std::string>& cells,
                      const Grid& grid, const std::string& run, spice::RunnerOptions runner);
 
 // Deck lines joined by newlines, with none after the last
@@ -50,7 +50,7 @@ std::string join(const std::vector<std::string>& lines);
 std::vector<std::string> signal_pins(const kit::Cell& cell, const std::string& direction);
 
 // Holding state and input level of one arc, for the DC and arc decks
-model::CellUse arc_use(const kit::Cell& cell, const std::string& netlist, const std::string& output, const ArcSense& arc);
+deck::CellUse arc_use(const kit::Cell& cell, const std::string& netlist, const std::string& output, const ArcSense& arc);
 
 // Frequency of the small signal that measures Miller and node capacitances
 inline constexpr double kMillerFrequency = 1e9;
@@ -101,12 +101,12 @@ struct StageDeckSpec {
 // At each input level i the deck sweeps the output from the rail that the
 // block drives there up to the top of the axis (point rowI_up) and down to
 // its foot (point rowI_down); a last block's deck holds the rows of its side.
-spice::Deck stage_deck(const model::Setting& setting, const kit::Corner& corner, const StageDeckSpec& spec, const Grid& grid);
+spice::Deck stage_deck(const deck::Setting& setting, const kit::Corner& corner, const StageDeckSpec& spec, const Grid& grid);
 
 // Small-signal capacitance of the internal node between a first and a last
 // block over the node's swing, at the rails of the grid's output axis and the
 // levels between them
-spice::Deck node_capacitance_deck(const model::Setting& setting, const kit::Corner& corner, const StageDeckSpec& spec,
+spice::Deck node_capacitance_deck(const deck::Setting& setting, const kit::Corner& corner, const StageDeckSpec& spec,
                                   const StagePlan& last, const Grid& grid);
 std::vector<double> node_biases(const Grid& grid, double vdd);
 
@@ -123,14 +123,18 @@ double swing_capacitance(const std::vector<double>& biases, const std::vector<do
 std::string set_node_capacitance(DcTable& first, const DcTable& last, const std::vector<double>& biases,
                                  const std::vector<double>& values);
 
+// Input pin capacitance of a cell use: the charge of one rising and one
+// falling ramp at the switching input, measured as qrise and qfall
+spice::Deck pin_cap_deck(const deck::Setting& setting, const kit::Corner& corner, const deck::CellUse& use, double input_slew);
+
 // The decks, exposed for the tests' second runs
-spice::Deck leakage_deck(const model::Setting& setting, const kit::Corner& corner, const kit::Cell& cell,
+spice::Deck leakage_deck(const deck::Setting& setting, const kit::Corner& corner, const kit::Cell& cell,
                          const std::string& netlist, const State& state);
 
 // Arc deck of one output edge over the given (slew, load) points, each run
 // long enough for a driver of the given resistance to settle. A step scale
 // below 1 shortens the largest time step, for a point run again.
-spice::Deck arc_deck(const model::Setting& setting, const kit::Corner& corner, const model::CellUse& use, bool output_rise,
+spice::Deck arc_deck(const deck::Setting& setting, const kit::Corner& corner, const deck::CellUse& use, bool output_rise,
                      const std::vector<std::pair<double, double>>& points, double resistance, const std::string& tag_prefix,
                      double step_scale = 1);
 

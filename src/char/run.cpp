@@ -8,7 +8,6 @@
 
 #include "char/characterise.h"
 #include "common/error.h"
-#include "model/driver.h"
 
 namespace imtide::characterization {
 
@@ -37,7 +36,7 @@ struct Work {
     CellData data;
     std::vector<ArcSense> senses;
     std::vector<State> states;
-    std::vector<model::CellUse> arc_uses;
+    std::vector<deck::CellUse> arc_uses;
     std::vector<StageRun> stages;
     size_t stage_first = 0, leakage_first = 0, pin_first = 0, arc_first = 0;
     bool failed = false;
@@ -109,7 +108,7 @@ const DcTable& output_block(const CellData& cell, const ArcSense& arc) {
 
 }  // namespace
 
-Outcome characterise(const model::Setting& setting, const kit::Corner& corner, const std::vector<std::string>& cells,
+Outcome characterise(const deck::Setting& setting, const kit::Corner& corner, const std::vector<std::string>& cells,
                      const Grid& grid, const std::string& run, spice::RunnerOptions runner) {
     const double vdd = corner.header.voltage;
     Outcome outcome;
@@ -191,9 +190,9 @@ Outcome characterise(const model::Setting& setting, const kit::Corner& corner, c
         for (const State& state : work.states) decks.push_back(leakage_deck(setting, corner, work.cell, work.netlist, state));
         work.pin_first = decks.size();
         for (const std::string& pin : work.data.inputs) {
-            auto first = std::find_if(work.arc_uses.begin(), work.arc_uses.end(), [&](const model::CellUse& use) { return use.input == pin; });
+            auto first = std::find_if(work.arc_uses.begin(), work.arc_uses.end(), [&](const deck::CellUse& use) { return use.input == pin; });
             if (first == work.arc_uses.end()) throw Error(fmt::format("{}: input {} switches no arc", work.data.name, pin));
-            decks.push_back(model::pin_cap_deck(setting, corner, *first, grid.capacitance_slew));
+            decks.push_back(pin_cap_deck(setting, corner, *first, grid.capacitance_slew));
         }
     }
     spice::RunTotals totals;
@@ -280,7 +279,7 @@ Outcome characterise(const model::Setting& setting, const kit::Corner& corner, c
     std::vector<std::pair<double, double>> all_points = grid_points;
     all_points.insert(all_points.end(), checks.begin(), checks.end());
     struct ArcRun {
-        const model::CellUse* use;
+        const deck::CellUse* use;
         bool rise;
         double resistance;
     };
@@ -372,7 +371,7 @@ Outcome characterise(const model::Setting& setting, const kit::Corner& corner, c
                 edge.delay = edge.slew = edge.energy = empty_table(grid);
 
                 // Leakage before and after the edge, taken off the supply's energy
-                const bool input_after = model::input_for_output(work.arc_uses[a], rise);
+                const bool input_after = deck::input_for_output(work.arc_uses[a], rise);
                 State before = arc.side, after = arc.side;
                 before[arc.input] = !input_after;
                 after[arc.input] = input_after;

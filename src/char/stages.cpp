@@ -11,7 +11,7 @@ namespace imtide::characterization {
 
 namespace {
 
-using model::number;
+using deck::number;
 
 bool is_input(const std::vector<std::string>& inputs, const std::string& net) {
     return std::find(inputs.begin(), inputs.end(), net) != inputs.end();
@@ -48,7 +48,7 @@ std::string instance(const kit::Cell& cell, const std::string& exposed, const st
 // holds a forced or free net, because a forced node can sit against its
 // block's logic (an inverting block's output held low with its input low)
 // and a MAJx2 first block missed its operating point with those lines in
-std::vector<std::string> nodeset(const model::Setting& setting, const kit::Cell& cell, const State& levels, double vdd,
+std::vector<std::string> nodeset(const deck::Setting& setting, const kit::Cell& cell, const State& levels, double vdd,
                                  const std::vector<std::string>& forced) {
     const std::map<std::string, std::vector<std::string>> nets = setting.kit.nets(cell);
     std::vector<std::string> touched = forced;
@@ -182,7 +182,7 @@ ArcPlan plan_stages(const kit::Kit& kit, const kit::Cell& cell, const std::vecto
     return plan;
 }
 
-spice::Deck stage_deck(const model::Setting& setting, const kit::Corner& corner, const StageDeckSpec& spec, const Grid& grid) {
+spice::Deck stage_deck(const deck::Setting& setting, const kit::Corner& corner, const StageDeckSpec& spec, const Grid& grid) {
     const double vdd = corner.header.voltage;
     const StagePlan& plan = spec.plan;
     const std::vector<double> outputs = output_levels(grid, vdd), inputs = input_levels(grid, vdd);
@@ -203,7 +203,7 @@ spice::Deck stage_deck(const model::Setting& setting, const kit::Corner& corner,
 
     std::vector<std::string> netlists = {spec.netlist};
     if (!exposed.empty()) netlists.push_back(spec.exposed_netlist);
-    std::map<std::string, std::string> fields = model::corner_fields(corner, netlists);
+    std::map<std::string, std::string> fields = deck::corner_fields(corner, netlists);
     fields["title"] = fmt::format("{} {} {} block from {} to {}{}{}", spec.cell.name, corner.name, stage_name(plan.stage), plan.from,
                                   plan.to, side.empty() ? "" : " with " + side,
                                   plan.stage == Stage::last ? fmt::format(" and {} at {}", plan.pin, pin_level ? 1 : 0) : "");
@@ -264,7 +264,7 @@ spice::Deck stage_deck(const model::Setting& setting, const kit::Corner& corner,
     return deck;
 }
 
-spice::Deck node_capacitance_deck(const model::Setting& setting, const kit::Corner& corner, const StageDeckSpec& spec,
+spice::Deck node_capacitance_deck(const deck::Setting& setting, const kit::Corner& corner, const StageDeckSpec& spec,
                                   const StagePlan& last, const Grid& grid) {
     const double vdd = corner.header.voltage;
     const StagePlan& first = spec.plan;
@@ -279,7 +279,7 @@ spice::Deck node_capacitance_deck(const model::Setting& setting, const kit::Corn
     State levels = first.held;
     levels[first.from] = last.pin_for_low_node;
 
-    std::map<std::string, std::string> fields = model::corner_fields(corner, {spec.netlist, spec.exposed_netlist});
+    std::map<std::string, std::string> fields = deck::corner_fields(corner, {spec.netlist, spec.exposed_netlist});
     const std::string side = when_text(first.held);
     fields["title"] = fmt::format("{} {} node {} between {} and {}{}", spec.cell.name, corner.name, first.to, first.from, spec.output,
                                   side.empty() ? "" : " with " + side);

@@ -159,7 +159,7 @@ std::string summary(const characterization::CornerData& data, const characteriza
 
 }  // namespace
 
-int characterise_command(const model::Setting& setting, const CharacteriseOptions& options) {
+int characterise_command(const deck::Setting& setting, const CharacteriseOptions& options) {
     const auto start = std::chrono::steady_clock::now();
 
     // Check every argument and input before anything is removed
@@ -179,9 +179,9 @@ int characterise_command(const model::Setting& setting, const CharacteriseOption
 
     // Hold the Liberty file and the run folder alone, then empty the folder
     const OutputLock library_lock(library_folder / ("." + library_name + ".lib.lock"), "Liberty file " + liberty.string());
-    const fs::path run_folder = model::report_folder(setting, run);
+    const fs::path run_folder = deck::report_folder(setting, run);
     const OutputLock run_lock(run_folder.parent_path() / ("." + run + ".lock"), "run folder " + run_folder.string());
-    const std::string folder = model::fresh_report_folder(setting, run);
+    const std::string folder = deck::fresh_report_folder(setting, run);
 
     spice::RunnerOptions runner;
     runner.root = setting.root;
@@ -189,7 +189,7 @@ int characterise_command(const model::Setting& setting, const CharacteriseOption
     runner.jobs = options.jobs;
     runner.label = fmt::format("characterise {}", corner.name);
     runner.use_cache = options.use_cache;
-    runner.init = model::runner_init(setting);
+    runner.init = deck::runner_init(setting);
     const characterization::Outcome outcome = characterization::characterise(setting, corner, options.cells, grid, run, runner);
     const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 

@@ -4,7 +4,7 @@
 #include <string>
 #include <vector>
 
-#include "model/decks.h"
+#include "deck/setting.h"
 
 namespace imtide {
 
@@ -26,6 +26,6 @@ struct CharacteriseOptions {
 // beside the run folder; a second run stops at once with the holder named.
 // The Liberty replaces only the file of its own name, through a temporary
 // file. A run with a failed point writes none and removes that file.
-int characterise_command(const model::Setting& setting, const CharacteriseOptions& options);
+int characterise_command(const deck::Setting& setting, const CharacteriseOptions& options);
 
 }  // namespace imtide

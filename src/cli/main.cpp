@@ -10,16 +10,16 @@
 #include <CLI/CLI.hpp>
 #include <fmt/format.h>
 
+#include "bench/deck_cost.h"
+#include "bench/noise.h"
+#include "bench/paper_table.h"
+#include "bench/pending.h"
+#include "bench/study.h"
 #include "cli/characterise.h"
 #include "common/error.h"
 #include "format/spef.h"
 #include "format/verilog.h"
 #include "model/driver.h"
-#include "model/noise.h"
-#include "model/paper_table.h"
-#include "model/pending.h"
-#include "model/study.h"
-#include "model/timing.h"
 #include "wire/wire.h"
 
 namespace fs = std::filesystem;
@@ -28,11 +28,11 @@ using namespace imtide;
 namespace {
 
 // Take the project root from the working folder, which must hold templates/
-model::Setting project_setting() {
+deck::Setting project_setting() {
     const std::string root = fs::current_path().string();
     if (!fs::is_directory(root + "/templates"))
         throw Error(fmt::format("{} has no templates/ folder; run imtide from the project root", root));
-    return model::Setting{kit::Kit::open("asap7"), root, root + "/build", root + "/templates"};
+    return deck::Setting{kit::Kit::open("asap7"), root, root + "/build", root + "/templates"};
 }
 
 struct SpefOptions {
@@ -56,10 +56,10 @@ void write_file(const fs::path& path, const std::string& text) {
 }
 
 // Write the SPEF and Verilog of a cold pair and read them into OpenSTA
-int spef_command(const model::Setting& setting, const SpefOptions& options) {
+int spef_command(const deck::Setting& setting, const SpefOptions& options) {
     const kit::Corner corner = setting.kit.corner(options.corner);
     const wire::Stack stack = wire::read_stack((fs::path(setting.root) / options.stack).string(), setting.kit);
-    const model::WireTemperature temperature = model::wire_temperature(corner, std::nullopt);
+    const deck::WireTemperature temperature = deck::wire_temperature(corner, std::nullopt);
     if (!(options.edge_ps > 0) || !std::isfinite(options.edge_ps))
         throw Error(fmt::format("spef: edge {} ps must be positive", options.edge_ps));
     const wire::SegmentList line =
@@ -130,9 +130,9 @@ int spef_command(const model::Setting& setting, const SpefOptions& options) {
 
 // Refuse a pending list whose rows would pass CI with an accuracy gate unmet
 int pending_command(const std::string& path, const std::vector<std::string>& configurations) {
-    const std::vector<model::PendingRow> rows = model::read_pending(path);
-    const std::map<std::string, model::NoiseExcuse> excuses = model::noise_excuses(rows);
-    const std::vector<std::string> faults = model::accuracy_rows(rows, configurations);
+    const std::vector<bench::PendingRow> rows = bench::read_pending(path);
+    const std::map<std::string, bench::NoiseExcuse> excuses = bench::noise_excuses(rows);
+    const std::vector<std::string> faults = bench::accuracy_rows(rows, configurations);
     for (const std::string& fault : faults) std::cerr << "pending: " << fault << "\n";
     std::cerr << fmt::format("pending: {} rows in {}, {} of them noise rows of drivers and pairs, {} refused\n", rows.size(), path,
                              excuses.size(), faults.size());
@@ -150,7 +150,7 @@ int main(int argc, char** argv) {
     bench->require_subcommand(1);
     CLI::App* noise = bench->add_subcommand("noise", "Analytical noise against ngspice with cells as drivers");
     std::string sample_path = "tests/cases/noise_sample.toml";
-    model::NoiseOptions noise_options;
+    bench::NoiseOptions noise_options;
     noise_options.pending = "signoff/pending";
     noise_options.run = "noise";
     noise->add_option("--corner", noise_options.corner, "Corner (tt, ss or ff)")->required();
@@ -166,7 +166,7 @@ int main(int argc, char** argv) {
 
     // Timing bench
     CLI::App* timing = bench->add_subcommand("timing", "Time one representative deck of each kind on one core");
-    model::TimingOptions timing_options;
+    bench::TimingOptions timing_options;
     timing->add_option("--run", timing_options.run, "Report folder under build/reports");
     timing->add_option("--corner", timing_options.corner, "Corner (tt, ss or ff)");
     timing->add_option("--stack", timing_options.stack, "Stack file");
@@ -174,14 +174,14 @@ int main(int argc, char** argv) {
 
     // Paper's Table 2
     CLI::App* paper = bench->add_subcommand("paper", "The paper's Table 2 on its own inputs: analytical model and linear ngspice ladders");
-    model::PaperTableOptions paper_options;
+    bench::PaperTableOptions paper_options;
     paper->add_option("--run", paper_options.run, "Report folder under build/reports");
     paper->add_option("--fixture", paper_options.fixture, "Table 2 fixture written by tools/extract_paper_table2");
     paper->add_option("-j,--jobs", paper_options.jobs, "ngspice workers (default: the core count)");
 
     // Single-net study
     CLI::App* study = app.add_subcommand("study", "Analytical and ngspice glitch of one coupled net, with its inputs");
-    model::StudyOptions study_options;
+    bench::StudyOptions study_options;
     double length_um = 1000;
     study->add_option("--corner", study_options.corner, "Corner (tt, ss or ff)");
     study->add_option("--layer", study_options.layer, "Metal layer");
@@ -251,25 +251,25 @@ int main(int argc, char** argv) {
     try {
         if (study->parsed()) {
             study_options.length = length_um * 1e-6;
-            return model::noise_study(project_setting(), study_options);
+            return bench::noise_study(project_setting(), study_options);
         }
         if (noise->parsed()) {
-            model::Setting setting = project_setting();
-            model::NoiseSample sample = model::read_noise_sample(sample_path, setting.root);
+            deck::Setting setting = project_setting();
+            bench::NoiseSample sample = bench::read_noise_sample(sample_path, setting.root);
             if (!pade_override.empty()) sample.model.form = model::pade_form(pade_override);
             if (time_scale_override >= 0) sample.model.time_scale = time_scale_override == 1;
-            return model::noise_bench(setting, sample, noise_options);
+            return bench::noise_bench(setting, sample, noise_options);
         }
         if (characterise->parsed()) {
             characterise_options.use_cache = !no_cache;
             return characterise_command(project_setting(), characterise_options);
         }
         if (pending->parsed()) return pending_command(pending_path, configurations);
-        if (timing->parsed()) return model::timing_bench(project_setting(), timing_options);
-        if (paper->parsed()) return model::paper_table_bench(project_setting(), paper_options);
+        if (timing->parsed()) return bench::timing_bench(project_setting(), timing_options);
+        if (paper->parsed()) return bench::paper_table_bench(project_setting(), paper_options);
         if (spef->parsed()) return spef_command(project_setting(), spef_options);
         if (wire_app->parsed()) {
-            const model::Setting setting = project_setting();
+            const deck::Setting setting = project_setting();
             return wire::wire_command(setting.kit, setting.root, wire_options);
         }
     } catch (const Error& error) {

@@ -10,10 +10,22 @@
 #include <unsupported/Eigen/NonLinearOptimization>
 #include <unsupported/Eigen/NumericalDiff>
 
+#include "char/characterise.h"
 #include "common/error.h"
 #include "model/ladder.h"
 
 namespace imtide::model {
+
+using deck::CellUse;
+using deck::Edge;
+using deck::Setting;
+using deck::cell_nodeset;
+using deck::corner_fields;
+using deck::edge_name;
+using deck::input_for_output;
+using deck::instance_line;
+using deck::number;
+using deck::printed;
 
 double NoiseBounds::time_allowance(double time) { return std::max(time_fraction * std::fabs(time), time_floor); }
 
@@ -264,37 +276,6 @@ spice::Deck driver_arc_deck(const Setting& setting, const kit::Corner& corner, c
     return deck;
 }
 
-spice::Deck pin_cap_deck(const Setting& setting, const kit::Corner& corner, const CellUse& use, double input_slew) {
-    const double vdd = corner.header.voltage;
-    const double ramp = input_slew / 0.8;
-    const double rise_start = 10e-12, rise_end = rise_start + ramp;
-    const double fall_start = rise_end + 100e-12, fall_end = fall_start + ramp, stop = fall_end + 100e-12;
-    const double max_step = input_slew / 20;
-
-    std::map<std::string, std::string> fields = corner_fields(corner, {use.netlist});
-    fields["title"] = fmt::format("{} pin {} {}", use.cell.name, use.input, corner.name);
-    fields["rise_start"] = number(rise_start);
-    fields["rise_end"] = number(rise_end);
-    fields["fall_start"] = number(fall_start);
-    fields["fall_end"] = number(fall_end);
-    fields["cell"] = instance_line(use, "xcell", {{use.input, "in"}, {use.output, "out"}});
-    fields["nodeset"] = join(cell_nodeset(setting, use, "xcell", false, vdd));
-
-    spice::Deck deck;
-    deck.name = fmt::format("pin_cap_{}_{}_{}", use.cell.name, use.input, corner.name);
-    deck.netlist = spice::render(setting.templates + "/pin_cap.sp", fields);
-
-    spice::Point point;
-    point.tag = "pin";
-    point.analysis = fmt::format("tran {} {} 0 {}", number(max_step), number(stop), number(max_step));
-    point.stop_time = printed(stop);
-    point.measures = {fmt::format("meas tran qrise integ i(vpin) from={} to={}", number(rise_start), number(fall_start)),
-                      fmt::format("meas tran qfall integ i(vpin) from={} to={}", number(fall_start), number(stop))};
-    point.expected = {"qrise", "qfall"};
-    deck.points.push_back(point);
-    return deck;
-}
-
 StartRuns start_runs(const std::vector<spice::Result>& high, const std::vector<spice::Result>& low,
                      const std::vector<spice::Result>& arc, Edge edge, const kit::Corner& corner) {
     // The wire's driver ends high on a rising edge; the victim sits at the other rail
@@ -330,7 +311,7 @@ Characterization characterize(const Setting& setting, const kit::Corner& corner,
         decks.push_back(driver_dc_deck(setting, corner, use, false));
         decks.push_back(driver_arc_deck(setting, corner, use, Edge::rise, input_slew));
         decks.push_back(driver_arc_deck(setting, corner, use, Edge::fall, input_slew));
-        decks.push_back(pin_cap_deck(setting, corner, use, input_slew));
+        decks.push_back(characterization::pin_cap_deck(setting, corner, use, input_slew));
     }
     runner.label += " start runs";
     std::vector<std::vector<spice::Result>> results = spice::run(decks, runner);
@@ -363,23 +344,6 @@ double elmore_delay(const wire::SegmentList& line, double source_resistance, dou
         delay += segment->resistance * downstream;
     }
     return delay + source_resistance * downstream;
-}
-
-NoiseCase bounded_case(const std::string& tag, const wire::SegmentList& line, const StartRuns& runs, double vdd,
-                       double far_capacitance, double input_slew, double input_start, double edge) {
-    const DriverTerms start = start_terms(runs, vdd);
-    NoiseCase point;
-    point.tag = tag;
-    point.line = line;
-    const double settle = runs.unloaded_delay + elmore_delay(line, start.source_resistance, far_capacitance);
-    point.stop_time = input_start + input_slew / 0.8 + 2 * std::max(settle, 0.0) + edge;
-    point.max_step = input_slew / 20;
-    return point;
-}
-
-WireTemperature wire_temperature(const kit::Corner& corner, const std::optional<double>& stated) {
-    if (stated) return {*stated, "stated"};
-    return {corner.header.temperature, fmt::format("corner {} ({})", corner.name, corner.header.source)};
 }
 
 }  // namespace imtide::model

@@ -6,8 +6,9 @@
 #include <string>
 #include <vector>
 
-#include "model/decks.h"
+#include "deck/setting.h"
 #include "model/pade.h"
+#include "spice/spice.h"
 #include "wire/wire.h"
 
 namespace imtide::model {
@@ -92,14 +93,13 @@ DriverTerms start_terms(const StartRuns& runs, double vdd);
 // holds the output high (index 0) or low (index 1) and forces its voltage; the
 // arc deck switches the output with the given edge, unloaded (point
 // "unloaded") unless a load is given (point "loaded").
-spice::Deck driver_dc_deck(const Setting& setting, const kit::Corner& corner, const CellUse& use, bool output_high);
-spice::Deck driver_arc_deck(const Setting& setting, const kit::Corner& corner, const CellUse& use, Edge edge,
+spice::Deck driver_dc_deck(const deck::Setting& setting, const kit::Corner& corner, const deck::CellUse& use, bool output_high);
+spice::Deck driver_arc_deck(const deck::Setting& setting, const kit::Corner& corner, const deck::CellUse& use, deck::Edge edge,
                             double input_slew, double load = 0);
-spice::Deck pin_cap_deck(const Setting& setting, const kit::Corner& corner, const CellUse& use, double input_slew);
 
 // Start runs of one edge from the results of both DC decks and its arc deck
 StartRuns start_runs(const std::vector<spice::Result>& high, const std::vector<spice::Result>& low,
-                     const std::vector<spice::Result>& arc, Edge edge, const kit::Corner& corner);
+                     const std::vector<spice::Result>& arc, deck::Edge edge, const kit::Corner& corner);
 double pin_capacitance(const std::vector<spice::Result>& pin, const kit::Corner& corner);
 
 // Start runs of several cells at one corner, both edges, and the capacitance
@@ -107,14 +107,14 @@ double pin_capacitance(const std::vector<spice::Result>& pin, const kit::Corner&
 struct CellFigures {
     StartRuns rise, fall;
     double pin_capacitance = 0;
-    const StartRuns& runs(Edge edge) const { return edge == Edge::rise ? rise : fall; }
+    const StartRuns& runs(deck::Edge edge) const { return edge == deck::Edge::rise ? rise : fall; }
 };
 struct Characterization {
     std::map<std::string, CellFigures> cells;
     int points = 0;
     std::vector<std::string> failures;
 };
-Characterization characterize(const Setting& setting, const kit::Corner& corner, const std::vector<CellUse>& uses,
+Characterization characterize(const deck::Setting& setting, const kit::Corner& corner, const std::vector<deck::CellUse>& uses,
                               double input_slew, spice::RunnerOptions runner);
 
 // Edge that sets a net's segment count: the input slew or the driver's
@@ -124,20 +124,5 @@ double line_edge(double input_slew, const StartRuns& runs);
 // Elmore delay from the aggressor's Thevenin source to its far end, with the
 // coupling capacitance taken to ground and C_f at the far end
 double elmore_delay(const wire::SegmentList& line, double source_resistance, double far_capacitance);
-
-// A coupled-ladder point bounded by count. It stops twice the driver's
-// unloaded delay plus the aggressor's Elmore delay after the input ramp ends,
-// plus the line edge, and steps at most a twentieth of the input slew. The
-// bound takes nothing from the Pade fit, so a deck never changes with the
-// model under test.
-NoiseCase bounded_case(const std::string& tag, const wire::SegmentList& line, const StartRuns& runs, double vdd,
-                       double far_capacitance, double input_slew, double input_start, double edge);
-
-// Temperature of a cold wire: the stated one, else the corner's from its Liberty header
-struct WireTemperature {
-    double value = 0;
-    std::string source;
-};
-WireTemperature wire_temperature(const kit::Corner& corner, const std::optional<double>& stated);
 
 }  // namespace imtide::model

@@ -19,7 +19,8 @@
 #include "common/error.h"
 #include "format/liberty.h"
 #include "kit/kit.h"
-#include "model/decks.h"
+#include "deck/ladder_deck.h"
+#include "deck/setting.h"
 #include "spice/spice.h"
 #include "support.h"
 
@@ -1040,7 +1041,7 @@ TEST(LibertyWriter, UnknownUnitInTheHeaderFails) {
 namespace {
 
 struct InverterRun {
-    std::unique_ptr<model::Setting> setting;
+    std::unique_ptr<deck::Setting> setting;
     kit::Corner corner;
     Grid grid;
     Outcome outcome;
@@ -1056,12 +1057,12 @@ const InverterRun& inverter_run(double slew_derate = 1) {
     try {
         auto made = std::make_unique<InverterRun>();
         const fs::path build = scratch(fmt::format("inverter_run_derate_{:g}", slew_derate));
-        made->setting = std::make_unique<model::Setting>(
-            model::Setting{asap7(), kRoot.string(), build.string(), (kRoot / "templates").string()});
+        made->setting = std::make_unique<deck::Setting>(
+            deck::Setting{asap7(), kRoot.string(), build.string(), (kRoot / "templates").string()});
         made->corner = asap7().corner("tt");
         made->corner.header.slew_derate = slew_derate;
         made->grid = read_grid(case_path("inverter_grid.toml"));
-        made->init = model::runner_init(*made->setting);
+        made->init = deck::runner_init(*made->setting);
 
         spice::RunnerOptions runner;
         runner.root = kRoot.string();
@@ -1178,17 +1179,17 @@ HandRise hand_rise(const InverterRun& run, double slew, double load, const std::
     spice::Deck deck;
     deck.name = name;
     deck.netlist = hand_netlist(run, "INVx1 output rise into a lumped load", hand_netlist_path(name),
-                                fmt::format("vin in 0 pwl(0 {0} {1} {0} {2} 0)\ncload out 0 {3}", vdd, model::number(start),
-                                            model::number(start + rise.ramp), model::number(load)));
+                                fmt::format("vin in 0 pwl(0 {0} {1} {0} {2} 0)\ncload out 0 {3}", vdd, deck::number(start),
+                                            deck::number(start + rise.ramp), deck::number(load)));
     spice::Point point;
     point.tag = "rise";
-    point.analysis = fmt::format("tran 0.1p {} 0 0.5p", model::number(rise.stop));
+    point.analysis = fmt::format("tran 0.1p {} 0 0.5p", deck::number(rise.stop));
     point.stop_time = rise.stop;
-    point.measures = {fmt::format("meas tran tin when v(in)={} fall=1", model::number(vdd * h.input_threshold_fall / 100)),
-                      fmt::format("meas tran tout when v(out)={} rise=1", model::number(vdd * h.output_threshold_rise / 100)),
-                      fmt::format("meas tran tlower when v(out)={} rise=1", model::number(vdd * h.slew_lower_rise / 100)),
-                      fmt::format("meas tran tupper when v(out)={} rise=1", model::number(vdd * h.slew_upper_rise / 100)),
-                      fmt::format("meas tran qdrawn integ i(vdd) from=0 to={}", model::number(rise.stop)),
+    point.measures = {fmt::format("meas tran tin when v(in)={} fall=1", deck::number(vdd * h.input_threshold_fall / 100)),
+                      fmt::format("meas tran tout when v(out)={} rise=1", deck::number(vdd * h.output_threshold_rise / 100)),
+                      fmt::format("meas tran tlower when v(out)={} rise=1", deck::number(vdd * h.slew_lower_rise / 100)),
+                      fmt::format("meas tran tupper when v(out)={} rise=1", deck::number(vdd * h.slew_upper_rise / 100)),
+                      fmt::format("meas tran qdrawn integ i(vdd) from=0 to={}", deck::number(rise.stop)),
                       "let vfinal = v(out)[length(time) - 1]", "print vfinal"};
     point.expected = {"tin", "tout", "tlower", "tupper", "qdrawn", "vfinal"};
     deck.points.push_back(point);
@@ -1379,16 +1380,16 @@ TEST(CharInverter, PinCapacitanceMatchesInputCharge) {
     spice::Deck deck;
     deck.name = "inverter_pin_charge";
     deck.netlist = hand_netlist(run, "INVx1 input charge over a slow edge up and down", hand_netlist_path("pin_charge"),
-                                fmt::format("vin in 0 pwl(0 0 {0} 0 {1} {2} {3} {2} {4} 0)", model::number(start),
-                                            model::number(start + ramp), vdd, model::number(start + ramp + settle),
-                                            model::number(start + 2 * ramp + settle)));
+                                fmt::format("vin in 0 pwl(0 0 {0} 0 {1} {2} {3} {2} {4} 0)", deck::number(start),
+                                            deck::number(start + ramp), vdd, deck::number(start + ramp + settle),
+                                            deck::number(start + 2 * ramp + settle)));
     spice::Point point;
     point.tag = "edges";
     const double middle = start + ramp + settle, stop = middle + ramp + settle;
-    point.analysis = fmt::format("tran 0.1p {} 0 0.5p", model::number(stop));
+    point.analysis = fmt::format("tran 0.1p {} 0 0.5p", deck::number(stop));
     point.stop_time = stop;
-    point.measures = {fmt::format("meas tran qup integ i(vin) from=0 to={}", model::number(middle)),
-                      fmt::format("meas tran qdown integ i(vin) from={} to={}", model::number(middle), model::number(stop))};
+    point.measures = {fmt::format("meas tran qup integ i(vin) from=0 to={}", deck::number(middle)),
+                      fmt::format("meas tran qdown integ i(vin) from={} to={}", deck::number(middle), deck::number(stop))};
     point.expected = {"qup", "qdown"};
     deck.points.push_back(point);
     const auto measures = run_hand(run, deck).at(0);

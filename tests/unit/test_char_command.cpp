@@ -27,7 +27,8 @@
 #include "common/error.h"
 #include "format/liberty.h"
 #include "kit/kit.h"
-#include "model/decks.h"
+#include "deck/ladder_deck.h"
+#include "deck/setting.h"
 #include "spice/spice.h"
 #include "support.h"
 
@@ -106,7 +107,7 @@ private:
 // A scratch project: build folder, library folder and the options of one run
 struct ScratchRun {
     fs::path folder;
-    model::Setting setting;
+    deck::Setting setting;
     CharacteriseOptions options;
 
     fs::path library(const std::string& corner = "tt") const {
@@ -118,7 +119,7 @@ struct ScratchRun {
 ScratchRun scratch_run(const std::string& name, const std::vector<std::string>& cells = {kInverter}) {
     const fs::path folder = scratch(name);
     ScratchRun made{folder,
-                    model::Setting{kit::Kit::open("asap7"), kRoot.string(), (folder / "build").string(),
+                    deck::Setting{kit::Kit::open("asap7"), kRoot.string(), (folder / "build").string(),
                                    (kRoot / "templates").string()},
                     {}};
     made.options.corner = "tt";

@@ -18,7 +18,8 @@
 #include "char/characterise.h"
 #include "char/library.h"
 #include "kit/kit.h"
-#include "model/decks.h"
+#include "deck/ladder_deck.h"
+#include "deck/setting.h"
 #include "spice/spice.h"
 #include "support.h"
 
@@ -59,7 +60,7 @@ void PrintTo(const SideArc& arc, std::ostream* out) { *out << arc_text(arc); }
 
 // One characterisation run of a few cells at one corner on the side pin grid
 struct CellsRun {
-    std::unique_ptr<model::Setting> setting;
+    std::unique_ptr<deck::Setting> setting;
     kit::Corner corner;
     Grid grid;
     Outcome outcome;
@@ -76,11 +77,11 @@ const CellsRun& cells_run(const std::string& corner, const std::vector<std::stri
     try {
         auto made = std::make_unique<CellsRun>();
         const fs::path build = scratch("run_" + key);
-        made->setting = std::make_unique<model::Setting>(
-            model::Setting{asap7(), kRoot.string(), build.string(), (kRoot / "templates").string()});
+        made->setting = std::make_unique<deck::Setting>(
+            deck::Setting{asap7(), kRoot.string(), build.string(), (kRoot / "templates").string()});
         made->corner = asap7().corner(corner);
         made->grid = read_grid(kGrid.string());
-        made->init = model::runner_init(*made->setting);
+        made->init = deck::runner_init(*made->setting);
 
         spice::RunnerOptions runner;
         runner.root = kRoot.string();
@@ -135,7 +136,7 @@ std::string hand_netlist(const CellsRun& run, const SideArc& arc, const std::str
             line += " out";
         } else if (auto side = arc.side.find(port); side != arc.side.end()) {
             line += " side_" + port;
-            sources += fmt::format("vside_{0} side_{0} 0 {1}\n", port, model::number(side->second ? vdd : 0.0));
+            sources += fmt::format("vside_{0} side_{0} 0 {1}\n", port, deck::number(side->second ? vdd : 0.0));
             ++sides;
         } else {
             throw std::runtime_error(fmt::format("{} port {} has no node in the hand deck", arc.cell(), port));
@@ -144,7 +145,7 @@ std::string hand_netlist(const CellsRun& run, const SideArc& arc, const std::str
     if (sides != arc.side.size()) throw std::runtime_error(fmt::format("{} lacks a side pin of the hand arc", arc.cell()));
     line += " " + arc.cell();
     return fmt::format("* {}\n.include \"{}\"\n.include \"{}\"\n.temp {}\nvdd vdd 0 {}\n{}{}\n{}\n", title, run.corner.model_file,
-                       netlist, model::number(run.corner.header.temperature), model::number(vdd), sources, line, body);
+                       netlist, deck::number(run.corner.header.temperature), deck::number(vdd), sources, line, body);
 }
 
 // Runs the hand decks in their own build folder and returns the measures by deck and point
@@ -211,24 +212,24 @@ HandEnergy hand_energy(const CellsRun& run, const SideArc& arc, double slew, dou
         const double upper = input_rise ? h.slew_upper_rise : h.slew_upper_fall;
         const double ramp = slew * h.slew_derate / ((upper - lower) / 100);
         const double start = 10e-12;
-        stops[output_rise] = model::printed(start + ramp + 400e-12);
+        stops[output_rise] = deck::printed(start + ramp + 400e-12);
         const double from = input_rise ? 0.0 : vdd, to = input_rise ? vdd : 0.0;
 
         spice::Deck deck;
         deck.name = fmt::format("{}_{}", name, output_rise ? "rise" : "fall");
         deck.netlist = hand_netlist(run, arc, fmt::format("{}, output {} into a lumped load", title, output_rise ? "rise" : "fall"), netlist,
-                                    fmt::format("vin in 0 pwl(0 {0} {1} {0} {2} {3})\ncload out 0 {4}", model::number(from),
-                                                model::number(start), model::number(start + ramp), model::number(to),
-                                                model::number(load)));
+                                    fmt::format("vin in 0 pwl(0 {0} {1} {0} {2} {3})\ncload out 0 {4}", deck::number(from),
+                                                deck::number(start), deck::number(start + ramp), deck::number(to),
+                                                deck::number(load)));
         spice::Point point;
         point.tag = "edge";
-        point.analysis = fmt::format("tran 0.1p {} 0 0.5p", model::number(stops[output_rise]));
+        point.analysis = fmt::format("tran 0.1p {} 0 0.5p", deck::number(stops[output_rise]));
         point.stop_time = stops[output_rise];
-        point.measures = {fmt::format("meas tran qdrawn integ i(vdd) from=0 to={}", model::number(stops[output_rise]))};
+        point.measures = {fmt::format("meas tran qdrawn integ i(vdd) from=0 to={}", deck::number(stops[output_rise]))};
         point.expected = {"qdrawn"};
         for (size_t k = 0; k < high_sides.size(); ++k) {
             point.measures.push_back(
-                fmt::format("meas tran qside{} integ i(vside_{}) from=0 to={}", k, high_sides[k], model::number(stops[output_rise])));
+                fmt::format("meas tran qside{} integ i(vside_{}) from=0 to={}", k, high_sides[k], deck::number(stops[output_rise])));
             point.expected.push_back(fmt::format("qside{}", k));
         }
         point.measures.push_back("let vfinal = v(out)[length(time) - 1]");
@@ -309,12 +310,12 @@ Compared compare_energy(const CellsRun& run, const SideArc& wanted, size_t i, si
 // leaves vdd on the supply pin alone
 TEST(CharSideEnergy, ArcDeckPutsEverySidePinOnASource) {
     const fs::path build = scratch("deck_text");
-    const model::Setting setting{asap7(), kRoot.string(), build.string(), (kRoot / "templates").string()};
+    const deck::Setting setting{asap7(), kRoot.string(), build.string(), (kRoot / "templates").string()};
     const kit::Corner corner = asap7().corner("tt");
     auto deck_of = [&](const std::string& name, const ArcSense& sense) {
         const kit::Cell cell = asap7().cell(name);
         const std::string netlist = asap7().convert_netlist(cell, build.string());
-        const model::CellUse use = arc_use(cell, netlist, "Y", sense);
+        const deck::CellUse use = arc_use(cell, netlist, "Y", sense);
         return arc_deck(setting, corner, use, true, {{40e-12, 5.76e-15}}, 2e3, "p").netlist;
     };
     auto lines_of = [](const std::string& text) {

@@ -7,13 +7,15 @@
 #include <gtest/gtest.h>
 #include <unistd.h>
 
-#include "model/decks.h"
+#include "deck/ladder_deck.h"
+#include "deck/setting.h"
 #include "model/ladder.h"
 #include "model/pade.h"
 #include "spice/spice.h"
 #include "wire/wire.h"
 
 using namespace imtide;
+using namespace imtide::deck;
 using namespace imtide::model;
 namespace fs = std::filesystem;
 

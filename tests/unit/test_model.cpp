@@ -13,11 +13,13 @@
 #include "common/error.h"
 #include "model/driver.h"
 #include "model/ladder.h"
-#include "model/noise.h"
+#include "bench/noise.h"
 #include "model/pade.h"
 #include "support.h"
 
 using namespace imtide;
+using namespace imtide::bench;
+using namespace imtide::deck;
 using namespace imtide::model;
 
 namespace {

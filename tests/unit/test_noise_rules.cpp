@@ -13,11 +13,13 @@
 
 #include "common/error.h"
 #include "model/driver.h"
-#include "model/noise.h"
-#include "model/pending.h"
+#include "bench/noise.h"
+#include "bench/pending.h"
 #include "support.h"
 
 using namespace imtide;
+using namespace imtide::bench;
+using namespace imtide::deck;
 using namespace imtide::model;
 namespace fs = std::filesystem;
 
@@ -114,13 +116,15 @@ TEST(NoiseSample, SpanIsTheUnseenLengths) {
 // Rows, their parts and their reasons
 TEST(Pending, ReadsRows) {
     const std::vector<PendingRow> rows = read_pending(noise_cases + "pending_rows");
-    ASSERT_EQ(rows.size(), 6u);
+    ASSERT_EQ(rows.size(), 7u);
     EXPECT_EQ(rows[1].name, "drivers");
     EXPECT_EQ(rows[1].check, "noise_time");
     EXPECT_EQ(rows[1].item, "INVx1_ASAP7_75t_R/ss/fall");
     EXPECT_EQ(rows[1].line, 3);
-    EXPECT_EQ(rows[5].key, "sow:release2:sdf");
-    EXPECT_EQ(rows[5].reason, "not built yet");
+    EXPECT_EQ(rows[4].item, "20261220:INVx1_ASAP7_75t_R/ff/rise");
+    EXPECT_EQ(rows[5].item, "20261221:INVx1_ASAP7_75t_R/ff/rise");
+    EXPECT_EQ(rows[6].key, "sow:release2:sdf");
+    EXPECT_EQ(rows[6].reason, "not built yet");
 
     const std::map<std::string, NoiseExcuse> excuses = noise_excuses(rows);
     ASSERT_EQ(excuses.size(), 3u);
@@ -143,6 +147,9 @@ TEST(Pending, RefusesBadRows) {
     EXPECT_ERROR_NAMING(noise_excuses(read_pending(noise_cases + "pending_wrong_unit")), "line 2", "up to X mV");
     EXPECT_ERROR_NAMING(noise_excuses(read_pending(noise_cases + "pending_pair_under_drivers")), "line 2", "pair under drivers");
     EXPECT_ERROR_NAMING(noise_excuses(read_pending(noise_cases + "pending_twice")), "line 3", "twice");
+    EXPECT_ERROR_NAMING(read_pending(noise_cases + "pending_twice_draw"), "line 3", "listed twice (first at line 2)");
+    EXPECT_ERROR_NAMING(read_pending(noise_cases + "pending_twice_project"), "line 4", "listed twice (first at line 2)");
+    EXPECT_ERROR_NAMING(read_pending(noise_cases + "pending_draw_no_seed"), "line 2", "draw:CHECK:SEED:ITEM");
     EXPECT_ERROR_NAMING(noise_excuses(read_pending(noise_cases + "pending_pattern")), "line 2", "one arc");
 }
 

@@ -10,7 +10,7 @@
 #include <gtest/gtest.h>
 #include <unistd.h>
 
-#include "model/paper_table.h"
+#include "bench/paper_table.h"
 #include "support.h"
 #include "wire/wire.h"
 
@@ -146,10 +146,10 @@ TEST(PaperSplit, FixedCountMatchesRuleSplit) {
 
 // The committed fixture
 TEST(PaperFixture, SevenRows) {
-    const std::vector<model::PaperRow> rows = model::read_paper_table(root + "/tests/fixtures/paper_table2.csv");
+    const std::vector<bench::PaperRow> rows = bench::read_paper_table(root + "/tests/fixtures/paper_table2.csv");
     ASSERT_EQ(rows.size(), 7u);
     for (std::size_t index = 0; index < rows.size(); ++index) {
-        const model::PaperRow& row = rows[index];
+        const bench::PaperRow& row = rows[index];
         std::cout << fmt::format("  {} n = {}: {:.1f} mV, HSPICE {:.1f} mV, {:.3g} %, {:.1f} ps\n", row.layer, row.segments,
                                  row.analytical_peak * 1e3, row.hspice_peak * 1e3, row.error * 100, row.peak_time * 1e12);
         EXPECT_EQ(row.layer, fmt::format("M{}", index + 4));
@@ -162,29 +162,29 @@ TEST(PaperFixture, SevenRows) {
 }
 
 TEST(PaperFixture, GarbledMissingAndShortFail) {
-    EXPECT_ERROR_NAMING(model::read_paper_table(root + "/tests/cases/paper/garbled_table2.csv"), "garbled_table2.csv:5",
+    EXPECT_ERROR_NAMING(bench::read_paper_table(root + "/tests/cases/paper/garbled_table2.csv"), "garbled_table2.csv:5",
                         "analytical peak", "1O2.3");
-    EXPECT_ERROR_NAMING(model::read_paper_table(root + "/tests/cases/paper/no_such_table2.csv"), "no_such_table2.csv",
+    EXPECT_ERROR_NAMING(bench::read_paper_table(root + "/tests/cases/paper/no_such_table2.csv"), "no_such_table2.csv",
                         "cannot be read");
-    EXPECT_ERROR_NAMING(model::read_paper_table(root + "/tests/cases/paper/short_table2.csv"), "short_table2.csv",
+    EXPECT_ERROR_NAMING(bench::read_paper_table(root + "/tests/cases/paper/short_table2.csv"), "short_table2.csv",
                         "M4, M5, M6, M7, M8, M9", "expected M4 to M10");
-    EXPECT_ERROR_NAMING(model::read_paper_table(root + "/tests/cases/paper/made_up_paper.txt"), "made_up_paper.txt:1",
+    EXPECT_ERROR_NAMING(bench::read_paper_table(root + "/tests/cases/paper/made_up_paper.txt"), "made_up_paper.txt:1",
                         "column heads");
 }
 
 // The bench reads the fixture before it runs anything
 TEST(PaperFixture, BenchStopsWithoutFixture) {
     const fs::path build = scratch("bench");
-    model::Setting setting{kit::Kit::open("asap7"), root, build.string(), root + "/templates"};
-    model::PaperTableOptions options;
+    deck::Setting setting{kit::Kit::open("asap7"), root, build.string(), root + "/templates"};
+    bench::PaperTableOptions options;
     options.run = "missing-fixture";
     options.fixture = "tests/cases/paper/no_such_table2.csv";
-    EXPECT_ERROR_NAMING(model::paper_table_bench(setting, options), "no_such_table2.csv");
+    EXPECT_ERROR_NAMING(bench::paper_table_bench(setting, options), "no_such_table2.csv");
     options.fixture = "tests/cases/paper/garbled_table2.csv";
-    EXPECT_ERROR_NAMING(model::paper_table_bench(setting, options), "garbled_table2.csv:5");
+    EXPECT_ERROR_NAMING(bench::paper_table_bench(setting, options), "garbled_table2.csv:5");
     options.fixture = "tests/fixtures/paper_table2.csv";
     options.run = "../outside";
-    EXPECT_ERROR_NAMING(model::paper_table_bench(setting, options), "../outside", "run name");
+    EXPECT_ERROR_NAMING(bench::paper_table_bench(setting, options), "../outside", "run name");
     EXPECT_FALSE(fs::exists(build / "outside"));
     fs::remove_all(build);
 }
@@ -203,7 +203,7 @@ TEST(PaperScript, ExtractsMadeUpTable) {
     std::getline(in, first);
     EXPECT_EQ(first.rfind("# Extracted by tools/extract_paper_table2 from the text conversion of the paper", 0), 0u) << first;
 
-    const std::vector<model::PaperRow> rows = model::read_paper_table(output.string());
+    const std::vector<bench::PaperRow> rows = bench::read_paper_table(output.string());
     ASSERT_EQ(rows.size(), 7u);
     const double analytical[] = {11.5, 22.0, 33.3, 44.4, 55.5, 66.6, 77.7};
     const double hspice[] = {12.0, 21.0, 33.0, 45.0, 55.0, 70.0, 80.0};
@@ -230,26 +230,26 @@ TEST(PaperScript, ExtractsMadeUpTable) {
 // The larger excursion wins in either order, and a peak at the stop time fails
 TEST(PaperLadder, FarEndExcursion) {
     const double stop = 100e-12, step = 0.5e-12;
-    const model::Excursion upward =
-        model::far_end_excursion({{"vpeak", 0.12}, {"tpeak", 60e-12}, {"vlow", -0.08}, {"tlow", 20e-12}}, stop, step);
+    const bench::Excursion upward =
+        bench::far_end_excursion({{"vpeak", 0.12}, {"tpeak", 60e-12}, {"vlow", -0.08}, {"tlow", 20e-12}}, stop, step);
     std::cout << fmt::format("  +120 mV against -80 mV: {:.0f} mV at {:.0f} ps\n", upward.peak * 1e3, upward.time * 1e12);
     EXPECT_DOUBLE_EQ(upward.peak, 0.12);
     EXPECT_DOUBLE_EQ(upward.time, 60e-12);
     EXPECT_DOUBLE_EQ(upward.opposite, -0.08);
     EXPECT_DOUBLE_EQ(upward.opposite_time, 20e-12);
 
-    const model::Excursion downward =
-        model::far_end_excursion({{"vpeak", 0.08}, {"tpeak", 60e-12}, {"vlow", -0.12}, {"tlow", 20e-12}}, stop, step);
+    const bench::Excursion downward =
+        bench::far_end_excursion({{"vpeak", 0.08}, {"tpeak", 60e-12}, {"vlow", -0.12}, {"tlow", 20e-12}}, stop, step);
     std::cout << fmt::format("  +80 mV against -120 mV: {:.0f} mV at {:.0f} ps\n", downward.peak * 1e3, downward.time * 1e12);
     EXPECT_DOUBLE_EQ(downward.peak, -0.12);
     EXPECT_DOUBLE_EQ(downward.time, 20e-12);
     EXPECT_DOUBLE_EQ(downward.opposite, 0.08);
 
     // Hold the peak one step clear of the stop time
-    const model::Excursion inside =
-        model::far_end_excursion({{"vpeak", 0.1}, {"tpeak", 99.4e-12}, {"vlow", -0.01}, {"tlow", 5e-12}}, stop, step);
+    const bench::Excursion inside =
+        bench::far_end_excursion({{"vpeak", 0.1}, {"tpeak", 99.4e-12}, {"vlow", -0.01}, {"tlow", 5e-12}}, stop, step);
     EXPECT_DOUBLE_EQ(inside.time, 99.4e-12);
-    EXPECT_ERROR_NAMING(model::far_end_excursion({{"vpeak", 0.1}, {"tpeak", 99.6e-12}, {"vlow", -0.01}, {"tlow", 5e-12}}, stop, step),
+    EXPECT_ERROR_NAMING(bench::far_end_excursion({{"vpeak", 0.1}, {"tpeak", 99.6e-12}, {"vlow", -0.01}, {"tlow", 5e-12}}, stop, step),
                         "99.60 ps", "stop time 100.00 ps");
-    EXPECT_ERROR_NAMING(model::far_end_excursion({{"vpeak", 0.1}, {"tpeak", 60e-12}, {"tlow", 5e-12}}, stop, step), "vlow");
+    EXPECT_ERROR_NAMING(bench::far_end_excursion({{"vpeak", 0.1}, {"tpeak", 60e-12}, {"tlow", 5e-12}}, stop, step), "vlow");
 }

@@ -19,7 +19,8 @@
 #include "format/spef.h"
 #include "format/verilog.h"
 #include "kit/kit.h"
-#include "model/decks.h"
+#include "deck/ladder_deck.h"
+#include "deck/setting.h"
 #include "model/driver.h"
 #include "support.h"
 #include "wire/wire.h"
@@ -54,7 +55,7 @@ const wire::Stack& kit_stack() {
 
 // Cold M4 line of 1000 um at the tt corner's temperature
 wire::SegmentList m4_line() {
-    const model::WireTemperature temperature = model::wire_temperature(asap7().corner("tt"), std::nullopt);
+    const deck::WireTemperature temperature = deck::wire_temperature(asap7().corner("tt"), std::nullopt);
     return wire::cold_segments(kit_stack(), "M4", 1000e-6, 20e-12, temperature.value);
 }
 
@@ -190,7 +191,7 @@ TEST(Spef, CapacitanceAgainstHandValues) {
 TEST(Spef, ResistanceAgainstHandValue) {
     // Copper at 25 C on the M4 cross-section of the kit stack
     const double ohms_per_metre = 2.11501736e7;
-    EXPECT_EQ(model::wire_temperature(asap7().corner("tt"), std::nullopt).value, 25.0);
+    EXPECT_EQ(deck::wire_temperature(asap7().corner("tt"), std::nullopt).value, 25.0);
     const format::Spef spef = format::write_spef(pair_of(design_of("BUFx4_ASAP7_75t_R", "INVx1_ASAP7_75t_R"), m4_line()));
     for (const auto& [name, net] : read_spef_text(spef.text)) {
         std::cout << "net " << name << "\n";
@@ -202,7 +203,7 @@ TEST(Spef, NetworkIsTheDeckLadder) {
     const wire::SegmentList line = m4_line();
     const format::PairDesign design = design_of("BUFx4_ASAP7_75t_R", "INVx1_ASAP7_75t_R");
     const auto nets = read_spef_text(format::write_spef(pair_of(design, line)).text);
-    const std::string deck = model::ladder_text(line).elements;
+    const std::string deck = deck::ladder_text(line).elements;
     const size_t n = line.segments.size();
     std::cout << "  " << n << " segments\n";
 

@@ -16,7 +16,8 @@
 #include "char/library.h"
 #include "format/liberty.h"
 #include "kit/kit.h"
-#include "model/decks.h"
+#include "deck/ladder_deck.h"
+#include "deck/setting.h"
 #include "spice/spice.h"
 #include "support.h"
 
@@ -276,7 +277,7 @@ TEST(CharStages, NodeBiasesSpanTheRails) {
 namespace {
 
 struct BufferRun {
-    std::unique_ptr<model::Setting> setting;
+    std::unique_ptr<deck::Setting> setting;
     kit::Corner corner;
     Grid grid;
     Outcome outcome;
@@ -292,11 +293,11 @@ const BufferRun& buffer_run() {
     try {
         auto made = std::make_unique<BufferRun>();
         const fs::path build = scratch("buffer_run");
-        made->setting = std::make_unique<model::Setting>(
-            model::Setting{asap7(), kRoot.string(), build.string(), (kRoot / "templates").string()});
+        made->setting = std::make_unique<deck::Setting>(
+            deck::Setting{asap7(), kRoot.string(), build.string(), (kRoot / "templates").string()});
         made->corner = asap7().corner("tt");
         made->grid = read_grid((kRoot / "tests/cases/liberty/buffer_grid.toml").string());
-        made->init = model::runner_init(*made->setting);
+        made->init = deck::runner_init(*made->setting);
         spice::RunnerOptions runner;
         runner.root = kRoot.string();
         runner.build = build.string();
@@ -425,12 +426,12 @@ TEST(CharBuffer, LastBlockMatchesAnOperatingPoint) {
     const size_t column = index_of(last.output_voltage, middle);
 
     // The pin holds the node's side: high below half the supply, low from there up
-    const auto forced = hand_points(run, "buffer_last_block", ".param vn=0 va=0\nva a 0 {va}\nvn n 0 {vn}\nvy y 0 " + model::number(middle),
+    const auto forced = hand_points(run, "buffer_last_block", ".param vn=0 va=0\nva a 0 {va}\nvn n 0 {vn}\nvy y 0 " + deck::number(middle),
                                     {{"node_low", {{"vn", 0.0}, {"va", vdd}}},
                                      {"node_middle", {{"vn", middle}, {"va", 0.0}}},
                                      {"node_high", {{"vn", vdd}, {"va", 0.0}}}},
                                     {"iy=i(vy)"});
-    const auto through = hand_points(run, "buffer_through_pin", fmt::format("va a 0 {0}\nvy y 0 {0}", model::number(middle)),
+    const auto through = hand_points(run, "buffer_through_pin", fmt::format("va a 0 {0}\nvy y 0 {0}", deck::number(middle)),
                                      {{"pin_middle", {}}}, {"iy=i(vy)"});
     const double low = last.current[index_of(last.input_voltage, 0)][column];
     const double mid = last.current[index_of(last.input_voltage, middle)][column];
@@ -452,7 +453,7 @@ TEST(CharBuffer, FirstBlockMatchesAnOperatingPoint) {
     const DcTable& first = block_of(run, Stage::first);
     const double vdd = run.corner.header.voltage, middle = 0.5 * vdd;
     const size_t column = index_of(first.output_voltage, middle);
-    const auto forced = hand_points(run, "buffer_first_block", ".param va=0\nva a 0 {va}\nvn n 0 " + model::number(middle),
+    const auto forced = hand_points(run, "buffer_first_block", ".param va=0\nva a 0 {va}\nvn n 0 " + deck::number(middle),
                                     {{"pin_low", {{"va", 0.0}}}, {"pin_high", {{"va", vdd}}}}, {"inode=i(vn)"});
     const double low = first.current[index_of(first.input_voltage, 0)][column];
     const double high = first.current[index_of(first.input_voltage, vdd)][column];
@@ -483,15 +484,15 @@ TEST(CharBuffer, NodeCapacitanceMatchesItsCharge) {
         deck.netlist = fmt::format("* {}\n.include \"{}\"\n{}\n.temp {}\nvdd vdd 0 {}\nva a 0 {}\nvy y 0 {}\n"
                                    "vn n 0 pwl(0 {} {} {} {} {} {} {} {} {})\nxbuf 0 vdd a y n hand_buffer\n",
                                    deck.name, run.corner.model_file, run.hand_netlist, run.corner.header.temperature, vdd,
-                                   model::number(pin), model::number(out), model::number(from), model::number(t1),
-                                   model::number(from), model::number(t2), model::number(to), model::number(t3), model::number(to),
-                                   model::number(t4), model::number(from));
+                                   deck::number(pin), deck::number(out), deck::number(from), deck::number(t1),
+                                   deck::number(from), deck::number(t2), deck::number(to), deck::number(t3), deck::number(to),
+                                   deck::number(t4), deck::number(from));
         spice::Point point;
         point.tag = "ramps";
-        point.analysis = fmt::format("tran 0.1p {} 0 0.5p", model::number(stop));
+        point.analysis = fmt::format("tran 0.1p {} 0 0.5p", deck::number(stop));
         point.stop_time = stop;
-        point.measures = {fmt::format("meas tran qup integ i(vn) from={} to={}", model::number(t1), model::number(t2)),
-                          fmt::format("meas tran qdown integ i(vn) from={} to={}", model::number(t3), model::number(t4))};
+        point.measures = {fmt::format("meas tran qup integ i(vn) from={} to={}", deck::number(t1), deck::number(t2)),
+                          fmt::format("meas tran qdown integ i(vn) from={} to={}", deck::number(t3), deck::number(t4))};
         point.expected = {"qup", "qdown"};
         deck.points.push_back(point);
         const fs::path build = scratch("hand_" + deck.name);
@@ -527,7 +528,7 @@ TEST(CharBuffer, NodeCapacitanceMatchesItsCharge) {
 // same deck at 10 MHz
 TEST(CharStages, MillerCapacitanceDependsOnFrequency) {
     const fs::path build = scratch("miller");
-    const model::Setting setting{asap7(), kRoot.string(), build.string(), (kRoot / "templates").string()};
+    const deck::Setting setting{asap7(), kRoot.string(), build.string(), (kRoot / "templates").string()};
     const kit::Corner corner = asap7().corner("ss");
     const Grid grid = read_grid((kRoot / "tests/cases/liberty/inverter_grid.toml").string());
     const kit::Cell cell = asap7().cell("NAND2x1_ASAP7_75t_R");
@@ -546,7 +547,7 @@ TEST(CharStages, MillerCapacitanceDependsOnFrequency) {
     ASSERT_NE(high, deck.points.end());
     const spice::Point fast_point = *high;
     spice::Point slow = fast_point;
-    EXPECT_NE(slow.analysis.find(model::number(kMillerFrequency)), std::string::npos) << slow.analysis;
+    EXPECT_NE(slow.analysis.find(deck::number(kMillerFrequency)), std::string::npos) << slow.analysis;
     slow.tag = "miller_high_10MHz";
     slow.analysis = "ac lin 1 1e7 1e7";
     slow.measures = {"let cm = abs(imag(vforce#branch)) / (2 * pi * 1e7)", "print cm"};
@@ -558,7 +559,7 @@ TEST(CharStages, MillerCapacitanceDependsOnFrequency) {
     options.jobs = 1;
     options.label = "miller";
     options.use_cache = false;
-    options.init = model::runner_init(setting);
+    options.init = deck::runner_init(setting);
     const std::vector<std::vector<spice::Result>> results = spice::run({deck}, options);
     ASSERT_TRUE(results.at(0).at(0).ok && results.at(0).at(1).ok);
     const double fast = results[0][0].measures.at("cm"), slower = results[0][1].measures.at("cm");
@@ -610,9 +611,9 @@ const KindRun& kind_run() {
     try {
         auto made = std::make_unique<KindRun>();
         const fs::path build = scratch("kind_run");
-        const model::Setting setting{asap7(), kRoot.string(), build.string(), (kRoot / "templates").string()};
+        const deck::Setting setting{asap7(), kRoot.string(), build.string(), (kRoot / "templates").string()};
         made->corner = asap7().corner("tt");
-        made->init = model::runner_init(setting);
+        made->init = deck::runner_init(setting);
         made->hand = scratch("kind_hand");
         spice::RunnerOptions runner;
         runner.root = kRoot.string();
@@ -819,16 +820,16 @@ TEST(CharBuffer, InternalNodeStaysOnTheInputAxis) {
         deck.netlist = fmt::format("* {}\n.include \"{}\"\n{}\n.temp {}\nvdd vdd 0 {}\nva a 0 pwl(0 0 {} 0 {} {} {} {} {} 0)\n"
                                    "cy y 0 4f\nxbuf 0 vdd a y n hand_buffer\n",
                                    deck.name, run.corner.model_file, run.hand_netlist, run.corner.header.temperature, vdd,
-                                   model::number(start), model::number(start + ramp), vdd, model::number(fall), vdd,
-                                   model::number(fall + ramp));
+                                   deck::number(start), deck::number(start + ramp), vdd, deck::number(fall), vdd,
+                                   deck::number(fall + ramp));
         spice::Point point;
         point.tag = "edges";
-        point.analysis = fmt::format("tran 0.05p {} 0 0.2p", model::number(stop));
+        point.analysis = fmt::format("tran 0.05p {} 0 0.2p", deck::number(stop));
         point.stop_time = stop;
         // A rising pin first kicks the node above VDD through the gate to drain
         // capacitance before the pull-down takes it, and a falling pin below 0
-        point.measures = {fmt::format("meas tran nhigh max v(n) from={} to={}", model::number(start), model::number(fall)),
-                          fmt::format("meas tran nlow min v(n) from={} to={}", model::number(fall), model::number(stop))};
+        point.measures = {fmt::format("meas tran nhigh max v(n) from={} to={}", deck::number(start), deck::number(fall)),
+                          fmt::format("meas tran nlow min v(n) from={} to={}", deck::number(fall), deck::number(stop))};
         point.expected = {"nhigh", "nlow"};
         deck.points.push_back(point);
         spice::RunnerOptions options;

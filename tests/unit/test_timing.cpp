@@ -12,11 +12,13 @@
 
 #include "common/error.h"
 #include "support.h"
-#include "model/timing.h"
+#include "bench/deck_cost.h"
 #include "wire/wire.h"
 
 namespace fs = std::filesystem;
 using namespace imtide;
+using namespace imtide::bench;
+using namespace imtide::deck;
 using namespace imtide::model;
 
 namespace {
@@ -41,7 +43,7 @@ struct Bench {
     TimingCells cells;
 };
 
-const Bench& bench() {
+const Bench& timing_setup() {
     static const Bench made = [] {
         const std::string build = scratch_root().string();
         fs::create_directories(build);
@@ -71,7 +73,7 @@ Characterization made_up_figures(double driver_slew) {
 }
 
 std::vector<TimedDeck> five_decks(double driver_slew, const TimingSpec& spec = TimingSpec{}) {
-    const Bench& b = bench();
+    const Bench& b = timing_setup();
     return timing_decks(b.setting, b.corner, b.stack, b.cells, made_up_figures(driver_slew), spec);
 }
 
@@ -124,7 +126,7 @@ TEST(Timing, LaddersFollowTheNoiseBench) {
 // The 2000 um ladder stops where the noise bench's bound puts it, and the
 // old rule of three analytical peak times would put it elsewhere
 TEST(Timing, LadderStopTimeIsTheNoiseBenchBound) {
-    const Bench& b = bench();
+    const Bench& b = timing_setup();
     const double vdd = b.corner.header.voltage;
     const TimedDeck ladder = five_decks(7.2e-12)[3];
 
@@ -166,7 +168,7 @@ TEST(Timing, LadderStopTimeIsTheNoiseBenchBound) {
 
 // The segment edge is the smaller of the input slew and the driver's slew, in either order
 TEST(Timing, SegmentEdgeIsTheSmallerSlew) {
-    const Bench& b = bench();
+    const Bench& b = timing_setup();
     const double length = 2000e-6, temperature = b.corner.header.temperature;
     const wire::PerUnitLength values = wire::per_unit_length(b.stack, "M7", length, temperature);
     for (auto [driver_slew, edge] : {std::pair{7.2e-12, 7.2e-12}, std::pair{40e-12, 20e-12}}) {
@@ -181,7 +183,7 @@ TEST(Timing, SegmentEdgeIsTheSmallerSlew) {
 
 // The ladder with the output-slew step differs from the bench's own in its step only
 TEST(Timing, OutputSlewStep) {
-    const Bench& b = bench();
+    const Bench& b = timing_setup();
     const Characterization figures = made_up_figures(7.2e-12);
     TimedDeck fine = coupled_timing_deck(b.setting, b.corner, b.stack, b.cells, figures, TimingSpec{}, 2000e-6, 0.36e-12, "fine");
     TimedDeck coarse = five_decks(7.2e-12)[3];
@@ -194,7 +196,7 @@ TEST(Timing, OutputSlewStep) {
 
 // Default arc deck is the unloaded start-run deck; a negative load stops
 TEST(Timing, ArcLoad) {
-    const Bench& b = bench();
+    const Bench& b = timing_setup();
     const CellUse& inverter = b.cells.inverter;
     spice::Deck unloaded = driver_arc_deck(b.setting, b.corner, inverter, Edge::rise, 20e-12);
     spice::Deck zero = driver_arc_deck(b.setting, b.corner, inverter, Edge::rise, 20e-12, 0);
@@ -213,7 +215,7 @@ TEST(Timing, ArcLoad) {
 
 // A ladder without its cells' figures names the missing cell
 TEST(Timing, MissingFiguresFail) {
-    const Bench& b = bench();
+    const Bench& b = timing_setup();
     Characterization figures = made_up_figures(7.2e-12);
     figures.cells.erase("INVx1_ASAP7_75t_R");
     EXPECT_ERROR_NAMING(timing_decks(b.setting, b.corner, b.stack, b.cells, figures, TimingSpec{}), "INVx1_ASAP7_75t_R");

@@ -1,5 +1,5 @@
 // Single-net noise study
-#include "model/study.h"
+#include "bench/study.h"
 
 #include <cmath>
 #include <filesystem>
@@ -9,13 +9,31 @@
 
 #include <fmt/format.h>
 
+#include "bench/noise.h"
 #include "common/error.h"
 #include "model/driver.h"
-#include "model/noise.h"
 
 namespace fs = std::filesystem;
 
-namespace imtide::model {
+namespace imtide::bench {
+
+using deck::CellUse;
+using deck::Edge;
+using deck::NoiseDeckSpec;
+using deck::Setting;
+using deck::WireTemperature;
+using deck::edge_name;
+using deck::fresh_report_folder;
+using deck::noise_deck;
+using deck::runner_init;
+using deck::use_cell;
+using deck::wire_temperature;
+using model::Characterization;
+using model::Prediction;
+using model::StartRuns;
+using model::characterize;
+using model::line_edge;
+using model::predict;
 
 namespace {
 
@@ -187,4 +205,4 @@ int noise_study(const Setting& setting, const StudyOptions& options) {
     return answered ? 0 : 1;
 }
 
-}  // namespace imtide::model
+}  // namespace imtide::bench

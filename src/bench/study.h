@@ -3,9 +3,9 @@
 
 #include <string>
 
-#include "model/decks.h"
+#include "deck/setting.h"
 
-namespace imtide::model {
+namespace imtide::bench {
 
 struct StudyOptions {
     std::string corner = "tt";
@@ -22,6 +22,6 @@ struct StudyOptions {
 
 // Reports every input with its source, the wire's per-unit-length values and
 // segments, and the analytical and ngspice glitch on both edges
-int noise_study(const Setting& setting, const StudyOptions& options);
+int noise_study(const deck::Setting& setting, const StudyOptions& options);
 
-}  // namespace imtide::model
+}  // namespace imtide::bench

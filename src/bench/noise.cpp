@@ -1,5 +1,5 @@
 // Noise bench
-#include "model/noise.h"
+#include "bench/noise.h"
 
 #include <algorithm>
 #include <cerrno>
@@ -20,7 +20,50 @@
 
 namespace fs = std::filesystem;
 
-namespace imtide::model {
+namespace imtide::bench {
+
+using deck::CellUse;
+using deck::Edge;
+using deck::NoiseCase;
+using deck::NoiseDeckSpec;
+using deck::Setting;
+using deck::WireTemperature;
+using deck::edge_name;
+using deck::fresh_report_folder;
+using deck::ladder_text;
+using deck::noise_deck;
+using deck::number;
+using deck::runner_init;
+using deck::use_cell;
+using deck::wire_temperature;
+using model::Characterization;
+using model::DriverTerms;
+using model::FitResult;
+using model::NoiseBounds;
+using model::Observation;
+using model::PointError;
+using model::Prediction;
+using model::StartRuns;
+using model::characterize;
+using model::fit_terms;
+using model::line_edge;
+using model::pade_form;
+using model::pade_form_name;
+using model::point_error;
+using model::predict;
+using model::start_terms;
+
+deck::NoiseCase bounded_case(const std::string& tag, const wire::SegmentList& line, const model::StartRuns& runs, double vdd,
+                            double far_capacitance, double input_slew, double input_start, double edge) {
+    const model::DriverTerms start = model::start_terms(runs, vdd);
+    deck::NoiseCase point;
+    point.tag = tag;
+    point.line = line;
+    const double settle = runs.unloaded_delay + model::elmore_delay(line, start.source_resistance, far_capacitance);
+    point.stop_time = input_start + input_slew / 0.8 + 2 * std::max(settle, 0.0) + edge;
+    point.max_step = input_slew / 20;
+    return point;
+}
 
 void Worst::take(double candidate, const std::string& place) {
     if (!std::isfinite(candidate)) throw Error(fmt::format("figure at {} is not finite", place));
@@ -784,4 +827,4 @@ DriverModel read_driver_model(const std::string& path, const ModelRequest& reque
     }
 }
 
-}  // namespace imtide::model
+}  // namespace imtide::bench

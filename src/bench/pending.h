@@ -5,7 +5,7 @@
 #include <string>
 #include <vector>
 
-namespace imtide::model {
+namespace imtide::bench {
 
 // One row of signoff/pending: NAME:CHECK[:ITEM] and its reason
 struct PendingRow {
@@ -18,8 +18,9 @@ struct PendingRow {
     int line = 0;
 };
 
-// Reads every row; a missing file, a key with no reason or a key without a
-// check is an error naming the file and line
+// Reads every row. A missing file, a key with no reason or without a check,
+// a key listed twice and a draw key without its seed are errors naming the
+// file and line.
 std::vector<PendingRow> read_pending(const std::string& path);
 
 // Checks of the analytical glitch that a project row can excuse
@@ -50,4 +51,4 @@ std::string noise_excuse_key(NoiseCheck check, const std::string& aggressor, con
 // Returns one message a row.
 std::vector<std::string> accuracy_rows(const std::vector<PendingRow>& rows, const std::vector<std::string>& configurations);
 
-}  // namespace imtide::model
+}  // namespace imtide::bench

@@ -1,5 +1,5 @@
 // Re-run of the paper's Table 2
-#include "model/paper_table.h"
+#include "bench/paper_table.h"
 
 #include <cerrno>
 #include <cmath>
@@ -13,13 +13,25 @@
 #include <fmt/format.h>
 
 #include "common/error.h"
+#include "deck/ladder_deck.h"
 #include "model/ladder.h"
 #include "model/pade.h"
 #include "spice/spice.h"
 
 namespace fs = std::filesystem;
 
-namespace imtide::model {
+namespace imtide::bench {
+
+using deck::LinearSpec;
+using deck::Setting;
+using deck::fresh_report_folder;
+using deck::linear_deck;
+using deck::number;
+using model::PadeForm;
+using model::Peak;
+using model::Terminations;
+using model::glitch_peak;
+using model::victim_far_moments;
 
 namespace {
 
@@ -385,4 +397,4 @@ int paper_table_bench(const Setting& setting, const PaperTableOptions& options) 
     return failed ? 1 : 0;
 }
 
-}  // namespace imtide::model
+}  // namespace imtide::bench

@@ -1,5 +1,5 @@
 // Timing of representative decks
-#include "model/timing.h"
+#include "bench/deck_cost.h"
 
 #include <algorithm>
 #include <cerrno>
@@ -23,12 +23,34 @@
 
 #include <fmt/format.h>
 
+#include "bench/noise.h"
 #include "common/error.h"
-#include "model/noise.h"
 
 namespace fs = std::filesystem;
 
-namespace imtide::model {
+namespace imtide::bench {
+
+using deck::CellUse;
+using deck::Edge;
+using deck::LinearSpec;
+using deck::NoiseCase;
+using deck::NoiseDeckSpec;
+using deck::Setting;
+using deck::edge_name;
+using deck::fresh_report_folder;
+using deck::linear_deck;
+using deck::noise_deck;
+using deck::runner_init;
+using deck::use_cell;
+using deck::wire_temperature;
+using model::CellFigures;
+using model::Characterization;
+using model::DriverTerms;
+using model::StartRuns;
+using model::characterize;
+using model::driver_arc_deck;
+using model::line_edge;
+using model::start_terms;
 
 namespace {
 
@@ -497,4 +519,4 @@ int timing_bench(const Setting& setting, const TimingOptions& options) {
     return failed ? 1 : 0;
 }
 
-}  // namespace imtide::model
+}  // namespace imtide::bench

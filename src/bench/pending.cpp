@@ -1,5 +1,5 @@
 // Pending list
-#include "model/pending.h"
+#include "bench/pending.h"
 
 #include <cctype>
 #include <cstdlib>
@@ -13,12 +13,13 @@
 
 #include "common/error.h"
 
-namespace imtide::model {
+namespace imtide::bench {
 
 std::vector<PendingRow> read_pending(const std::string& path) {
     std::ifstream in(path);
     if (!in) throw Error(fmt::format("{}: pending list not found", path));
     std::vector<PendingRow> rows;
+    std::map<std::string, int> first_line;
     std::string text;
     int number = 0;
     while (std::getline(in, text)) {
@@ -44,6 +45,14 @@ std::vector<PendingRow> read_pending(const std::string& path) {
         row.reason = start == std::string::npos ? "" : row.reason.substr(start);
         while (!row.reason.empty() && std::isspace(static_cast<unsigned char>(row.reason.back()))) row.reason.pop_back();
         if (row.reason.empty()) throw Error(fmt::format("{}: line {}: row {} gives no reason", path, number, row.key));
+
+        // One row a key, and a seed in every draw key, because two draws find the same arcs
+        auto [seen, added] = first_line.emplace(row.key, number);
+        if (!added)
+            throw Error(fmt::format("{}: line {}: row {} is listed twice (first at line {})", path, number, row.key, seen->second));
+        static const std::regex seeded(R"(^[0-9]+:.+)");
+        if (row.name == "draw" && !std::regex_match(row.item, seeded))
+            throw Error(fmt::format("{}: line {}: draw row {} must be draw:CHECK:SEED:ITEM", path, number, row.key));
         rows.push_back(row);
     }
     return rows;
@@ -130,4 +139,4 @@ std::vector<std::string> accuracy_rows(const std::vector<PendingRow>& rows, cons
     return found;
 }
 
-}  // namespace imtide::model
+}  // namespace imtide::bench

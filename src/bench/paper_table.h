@@ -5,10 +5,10 @@
 #include <string>
 #include <vector>
 
-#include "model/decks.h"
+#include "deck/setting.h"
 #include "wire/wire.h"
 
-namespace imtide::model {
+namespace imtide::bench {
 
 // One row of the paper's Table 2 in SI units
 struct PaperRow {
@@ -56,6 +56,6 @@ struct PaperTableOptions {
 // Analytical peaks (paper and delayed forms) and linear ngspice ladders of M4
 // to M10 on the paper's stack, beside the fixture's columns. Writes
 // build/reports/<run>/paper_table2.md and .csv and returns 1 when a run fails.
-int paper_table_bench(const Setting& setting, const PaperTableOptions& options);
+int paper_table_bench(const deck::Setting& setting, const PaperTableOptions& options);
 
-}  // namespace imtide::model
+}  // namespace imtide::bench

@@ -6,11 +6,20 @@
 #include <string>
 #include <vector>
 
-#include "model/decks.h"
+#include "bench/pending.h"
+#include "deck/ladder_deck.h"
+#include "deck/setting.h"
 #include "model/driver.h"
-#include "model/pending.h"
 
-namespace imtide::model {
+namespace imtide::bench {
+
+// A coupled-ladder point bounded by count. It stops twice the driver's
+// unloaded delay plus the aggressor's Elmore delay after the input ramp ends,
+// plus the line edge, and steps at most a twentieth of the input slew. The
+// bound takes nothing from the Pade fit, so a deck never changes with the
+// model under test.
+deck::NoiseCase bounded_case(const std::string& tag, const wire::SegmentList& line, const model::StartRuns& runs, double vdd,
+                            double far_capacitance, double input_slew, double input_start, double edge);
 
 // What the bench runs, from the sample file and the lengths file it names
 struct NoiseSample {
@@ -23,7 +32,7 @@ struct NoiseSample {
     std::vector<double> unseen;       // m
     double input_slew = 0;            // s
     std::string stack;                // stack file
-    NoiseModel model;
+    model::NoiseModel model;
 };
 
 // Reads a sample file. The bounds are the specification's, so a sample that
@@ -47,7 +56,7 @@ struct Worst {
 struct JudgedPoint {
     std::string where;
     bool has_value = false;   // ngspice ran and the model is stable
-    PointError error;
+    model::PointError error;
 };
 struct JudgedCase {
     std::string aggressor, victim, edge;
@@ -119,7 +128,7 @@ struct NoiseRun {
 
 // Runs the sample at one corner and writes its report and driver models into
 // the run's folder, which is emptied first. Throws when the start runs fail.
-NoiseRun run_noise(const Setting& setting, const NoiseSample& sample, const NoiseOptions& options);
+NoiseRun run_noise(const deck::Setting& setting, const NoiseSample& sample, const NoiseOptions& options);
 
 // Exit status of a bench run: 1 when any ngspice point failed, as the
 // sign-off's command contract asks, else 0
@@ -127,19 +136,19 @@ int noise_exit_status(const NoiseRun& run);
 
 // Runs the bench and prints its figures as name = value lines. Returns the
 // exit status.
-int noise_bench(const Setting& setting, const NoiseSample& sample, const NoiseOptions& options);
+int noise_bench(const deck::Setting& setting, const NoiseSample& sample, const NoiseOptions& options);
 
 // Driver model of one arc as the study reads it
 struct ModelRequest {
     std::string driver, receiver, layer;
-    Edge edge = Edge::rise;
+    deck::Edge edge = deck::Edge::rise;
     double length = 0;       // m
     double input_slew = 0;   // s
-    NoiseModel model;
+    model::NoiseModel model;
     std::string stack;
 };
 struct DriverModel {
-    std::optional<DriverTerms> terms;
+    std::optional<model::DriverTerms> terms;
     std::string why_not;     // when there are no terms
 };
 
@@ -148,4 +157,4 @@ struct DriverModel {
 // an arc that the file lacks or a net outside its judged span gives no terms.
 DriverModel read_driver_model(const std::string& path, const ModelRequest& request);
 
-}  // namespace imtide::model
+}  // namespace imtide::bench

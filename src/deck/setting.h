@@ -1,4 +1,4 @@
-// Deck writers for the noise study
+// Cell settings and run folders
 #pragma once
 
 #include <map>
@@ -7,10 +7,8 @@
 #include <vector>
 
 #include "kit/kit.h"
-#include "spice/spice.h"
-#include "wire/wire.h"
 
-namespace imtide::model {
+namespace imtide::deck {
 
 // Where decks and converted netlists live
 struct Setting {
@@ -49,49 +47,6 @@ enum class Edge { rise, fall };   // of the aggressor's wire; the victim sits at
 std::string edge_name(Edge edge);
 Edge edge_from_name(const std::string& name);
 
-// Ladder elements shared by the coupled and the linear deck. Segments that
-// share a resistance share a parameter; L, M, Cg and Cc are one parameter each.
-struct LadderText {
-    std::string elements;
-    std::string topology;   // segment count and resistance groups
-    std::vector<std::pair<std::string, double>> params;
-};
-LadderText ladder_text(const wire::SegmentList& line);
-
-// One point of a coupled-ladder deck
-struct NoiseCase {
-    std::string tag;
-    wire::SegmentList line;
-    double stop_time = 0;
-    double max_step = 0;
-};
-
-struct NoiseDeckSpec {
-    std::string title;
-    kit::Corner corner;
-    CellUse driver;       // aggressor driver, and victim driver unless victim is given
-    std::optional<CellUse> victim;
-    CellUse receiver;     // at both far ends
-    Edge edge = Edge::rise;
-    double input_slew = 0;    // stimulus 10 to 90 % slew
-    double input_start = 0;   // ramp start
-    std::vector<NoiseCase> cases;  // all with one topology
-};
-
-// Coupled ladder with cells. Each point measures tin (driver input at its
-// delay threshold), vpeak and tpeak (extremum of the victim far end).
-spice::Deck noise_deck(const Setting& setting, const NoiseDeckSpec& spec);
-
-// Linear ladder of the analytical model itself, one point
-struct LinearSpec {
-    std::string title;
-    wire::SegmentList line;
-    double source_resistance = 0, holding_resistance = 0, far_capacitance = 0;
-    double swing = 0, edge = 0, ramp_start = 0;
-    double stop_time = 0, max_step = 0;
-};
-spice::Deck linear_deck(const Setting& setting, const LinearSpec& spec);
-
 // .spiceinit lines of every ASAP7 run: the BSIM-CMG library, and no
 // transient fallback for an operating point that Newton and stepping miss
 std::vector<std::string> runner_init(const Setting& setting);
@@ -111,4 +66,11 @@ std::string number(double value);   // %.9g
 // A time as the deck prints it, so that the runner's stop check compares like with like
 double printed(double value);
 
-}  // namespace imtide::model
+// Temperature of a cold wire: the stated one, else the corner's from its Liberty header
+struct WireTemperature {
+    double value = 0;
+    std::string source;
+};
+WireTemperature wire_temperature(const kit::Corner& corner, const std::optional<double>& stated);
+
+}  // namespace imtide::deck
