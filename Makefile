@@ -4,6 +4,8 @@ BUILD ?= build/cmake
 JOBS ?= $(shell nproc)
 IMTIDE = $(BUILD)/bin/imtide
 CORNERS = tt ss ff
+STUDY_DRIVER = BUFx4_ASAP7_75t_R
+STUDY_RECEIVER = INVx1_ASAP7_75t_R
 CI_CELLS = INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R BUFx4_ASAP7_75t_R NAND2x1_ASAP7_75t_R XOR2x1_ASAP7_75t_R
 KINDS = INVx1 INVx2 BUFx4 NAND2x1 AOI22x1 XOR2x1 MAJx2
 FLAVOURS = R L SL
@@ -94,9 +96,14 @@ studies: build
 signoff: pending studies liberty mapping spef-reads
 	signoff run signoff/imtide.toml
 
-run: liberty
-	$(IMTIDE) study --corner tt --layer M7 --length 1000 --driver BUFx4_ASAP7_75t_R --receiver INVx1_ASAP7_75t_R
-	$(IMTIDE) spef --corner tt --layer M7 --length 1000 --driver BUFx4_ASAP7_75t_R --receiver INVx1_ASAP7_75t_R --out build/spef/study
+# Run the default study, then write its SPEF and read it into OpenSTA over a
+# Liberty of the two cells it uses, kept apart from the CI sample's
+run: build
+	$(IMTIDE) characterise --corner tt --cells $(STUDY_DRIVER) $(STUDY_RECEIVER) --run char-study-tt \
+	  --library-folder build/lib-study -j $(JOBS)
+	$(IMTIDE) study --corner tt --layer M7 --length 1000 --driver $(STUDY_DRIVER) --receiver $(STUDY_RECEIVER) -j $(JOBS)
+	$(IMTIDE) spef --corner tt --layer M7 --length 1000 --driver $(STUDY_DRIVER) --receiver $(STUDY_RECEIVER) \
+	  --liberty build/lib-study/tt/imtide_asap7_tt.lib --out build/spef/study
 
 # Characterise the whole library of 21 driver cells into build/lib-full
 full-liberty: build

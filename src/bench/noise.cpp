@@ -656,9 +656,9 @@ NoiseRun run_noise(const Setting& setting, const NoiseSample& sample, const Nois
     csv << noise_csv_header();
     std::ofstream md(fmt::format("{}/noise_{}.md", run.folder, corner.name));
     md << fmt::format("# Noise bench at {}\n\n", corner.name);
-    md << fmt::format("Run `{}` of sample {}. Corner {} at {:g} V and {:g} C from {}. Wires at {:g} C ({}). Stack {}. "
+    md << fmt::format("Run `{}` of sample {}{}. Corner {} at {:g} V and {:g} C from {}. Wires at {:g} C ({}). Stack {}. "
                       "Pade form {}{}. Stimulus slew {:g} ps. Training lengths {} um, unseen lengths {} um.\n\n",
-                      options.run, sample.source, corner.name, vdd, corner.header.temperature, corner.header.source,
+                      options.run, sample.source, sample.narrowing.empty() ? "" : ", " + sample.narrowing, corner.name, vdd, corner.header.temperature, corner.header.source,
                       temperature, wire_temp.source, models["stack"].get<std::string>(), pade_form_name(sample.model.form),
                       sample.model.time_scale ? " with a fitted time scale" : "", sample.input_slew * 1e12,
                       join_um(sample.training), join_um(sample.unseen));
@@ -756,6 +756,25 @@ int noise_bench(const Setting& setting, const NoiseSample& sample, const NoiseOp
     std::cerr << fmt::format("noise: report and driver models in {}\n", run.folder);
     if (run.points_failed) std::cerr << fmt::format("noise: {} points failed\n", run.points_failed);
     return noise_exit_status(run);
+}
+
+ModelOrigin read_model_origin(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw Error(fmt::format("{}: driver models not found", path));
+    try {
+        nlohmann::json models;
+        in >> models;
+        ModelOrigin origin;
+        origin.run = models.at("run").get<std::string>();
+        origin.sample = models.at("sample").get<std::string>();
+        origin.drivers = models.at("sample_drivers").get<std::vector<std::string>>();
+        origin.layers = models.at("layers").get<std::vector<std::string>>();
+        origin.training_um = models.at("training_um").get<std::vector<double>>();
+        origin.unseen_um = models.at("unseen_um").get<std::vector<double>>();
+        return origin;
+    } catch (const nlohmann::json::exception& error) {
+        throw Error(fmt::format("{}: {}", path, error.what()));
+    }
 }
 
 DriverModel read_driver_model(const std::string& path, const ModelRequest& request) {

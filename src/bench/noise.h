@@ -33,6 +33,7 @@ struct NoiseSample {
     double input_slew = 0;            // s
     std::string stack;                // stack file
     model::NoiseModel model;
+    std::string narrowing;            // how a caller cut the file's drivers and pairs, empty when it did not
 };
 
 // Reads a sample file. The bounds are the specification's, so a sample that
@@ -151,6 +152,14 @@ struct DriverModel {
     std::optional<model::DriverTerms> terms;
     std::string why_not;     // when there are no terms
 };
+
+// What made a driver model file: its run, sample, drivers, layers and lengths
+struct ModelOrigin {
+    std::string run, sample;
+    std::vector<std::string> drivers, layers;
+    std::vector<double> training_um, unseen_um;
+};
+ModelOrigin read_model_origin(const std::string& path);
 
 // Reads a driver model file. A file whose form, slew, stack or receiver
 // differ from the request, or that does not parse, is refused with an error;

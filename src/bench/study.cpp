@@ -1,6 +1,7 @@
 // Single-net noise study
 #include "bench/study.h"
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
@@ -8,6 +9,7 @@
 #include <sstream>
 
 #include <fmt/format.h>
+#include <nlohmann/json.hpp>
 
 #include "bench/noise.h"
 #include "common/error.h"
@@ -41,7 +43,37 @@ std::string input_row(const std::string& name, const wire::Input& input, double 
     return fmt::format("| {} | {:.6g} {} | {} |\n", name, input.value * scale, unit, input.source);
 }
 
+std::string join_names(const std::vector<std::string>& names) {
+    std::string text;
+    for (const std::string& name : names) text += (text.empty() ? "" : ", ") + name;
+    return text;
+}
+
+std::string join_lengths(const std::vector<double>& lengths_um) {
+    std::string text;
+    for (double length : lengths_um) text += (text.empty() ? "" : ", ") + fmt::format("{:.6g}", length);
+    return text;
+}
+
 }  // namespace
+
+std::vector<std::string> own_model_drivers(const std::string& path, const NoiseSample& sample, const std::string& root) {
+    if (!fs::exists(path)) return {};
+    try {
+        std::ifstream in(path);
+        nlohmann::json models;
+        in >> models;
+        const bool same = models.at("sample").get<std::string>() == sample.source &&
+                          models.at("stack").get<std::string>() == fs::path(sample.stack).lexically_relative(root).string() &&
+                          models.at("pade").get<std::string>() == model::pade_form_name(sample.model.form) &&
+                          models.at("time_scale").get<bool>() == sample.model.time_scale &&
+                          std::fabs(models.at("input_slew_ps").get<double>() - sample.input_slew * 1e12) <= 1e-9 * sample.input_slew * 1e12;
+        if (!same) return {};
+        return models.at("sample_drivers").get<std::vector<std::string>>();
+    } catch (const nlohmann::json::exception& error) {
+        throw Error(fmt::format("{}: {}; remove its folder and the study builds it again", path, error.what()));
+    }
+}
 
 int noise_study(const Setting& setting, const StudyOptions& options) {
     const NoiseSample sample = read_noise_sample(options.sample, setting.root);
@@ -57,32 +89,42 @@ int noise_study(const Setting& setting, const StudyOptions& options) {
 
     const std::string folder = fresh_report_folder(setting, options.run);
 
-    // Build the driver models with the bench's own runs where the named run has none
-    const std::string models_run = options.models.empty() ? "ci-noise-" + corner.name : options.models;
+    // Read another run's driver models, or build the study's own
+    const std::string models_run = options.models.empty() ? "study-models-" + corner.name : options.models;
     if (models_run == options.run) throw Error(fmt::format("study: the study's run and its models' run are both {}", models_run));
     const std::string models = fmt::format("{}/reports/{}/drivers_{}.json", setting.build, models_run, corner.name);
     const kit::Cell driver_cell = setting.kit.cell(options.driver);
-    if (!fs::exists(models)) {
-        const std::string bench_receiver = sample.receiver_kind + "_ASAP7_75t_" + driver_cell.flavour;
-        if (options.receiver != bench_receiver)
-            throw Error(fmt::format("study: there are no driver models at {}, and the bench of {} builds them with receiver {}, "
-                                    "not {}",
-                                    models, sample.source, bench_receiver, options.receiver));
-        std::cerr << fmt::format("study: no driver models at {}; building them from the bench's runs of {} (run {})\n", models,
-                                 options.driver, models_run);
-        NoiseSample own = sample;
-        own.drivers = {options.driver};
-        own.pairs.clear();
-        NoiseOptions bench;
-        bench.corner = corner.name;
-        bench.run = models_run;
-        bench.pending = setting.root + "/signoff/pending";
-        bench.jobs = options.jobs;
-        const NoiseRun built = run_noise(setting, own, bench);
-        if (built.points_failed)
-            throw Error(fmt::format("study: {} points of the bench failed, so there are no driver models; see {}", built.points_failed,
-                                    built.folder));
+    if (!options.models.empty()) {
+        if (!fs::exists(models))
+            throw Error(fmt::format("study: run {} has no driver models at {}; run the bench that makes them, or leave out "
+                                    "--models so that the study builds its own in run study-models-{}",
+                                    models_run, models, corner.name));
+    } else {
+        std::vector<std::string> drivers = own_model_drivers(models, sample, setting.root);
+        if (std::find(drivers.begin(), drivers.end(), options.driver) == drivers.end()) {
+            const std::string bench_receiver = sample.receiver_kind + "_ASAP7_75t_" + driver_cell.flavour;
+            if (options.receiver != bench_receiver)
+                throw Error(fmt::format("study: the bench of {} builds driver models with receiver {}, not {}", sample.source,
+                                        bench_receiver, options.receiver));
+            drivers.push_back(options.driver);
+            NoiseSample own = sample;
+            own.drivers = drivers;
+            own.pairs.clear();
+            own.narrowing = fmt::format("cut by the study to drivers {} and no pairs", join_names(drivers));
+            std::cerr << fmt::format("study: building the driver models of {} in run {} from the bench's runs of {}\n",
+                                     join_names(drivers), models_run, sample.source);
+            NoiseOptions bench;
+            bench.corner = corner.name;
+            bench.run = models_run;
+            bench.pending = setting.root + "/signoff/pending";
+            bench.jobs = options.jobs;
+            const NoiseRun built = run_noise(setting, own, bench);
+            if (built.points_failed)
+                throw Error(fmt::format("study: {} points of the bench failed, so there are no driver models; see {}",
+                                        built.points_failed, built.folder));
+        }
     }
+    const ModelOrigin origin = read_model_origin(models);
 
     // Characterise the driver and the receiver
     spice::RunnerOptions runner;
@@ -105,6 +147,7 @@ int noise_study(const Setting& setting, const StudyOptions& options) {
         DriverModel terms;
         Prediction model;
         double peak = 0, time = 0;
+        std::string failure;   // of the ngspice point, empty when it ran
     };
     std::vector<Row> rows;
     std::vector<spice::Deck> decks;
@@ -145,7 +188,10 @@ int noise_study(const Setting& setting, const StudyOptions& options) {
     std::vector<std::vector<spice::Result>> results = spice::run(decks, runner);
     for (size_t i = 0; i < rows.size(); ++i) {
         const spice::Result& result = results[i].front();
-        if (!result.ok) throw Error("study: " + result.failure);
+        if (!result.ok) {
+            rows[i].failure = result.failure;
+            continue;
+        }
         const double rail = rows[i].edge == Edge::rise ? 0.0 : vdd;
         rows[i].peak = std::fabs(result.measures.at("vpeak") - rail);
         rows[i].time = result.measures.at("tpeak") - result.measures.at("tin");
@@ -175,10 +221,13 @@ int noise_study(const Setting& setting, const StudyOptions& options) {
     md << fmt::format("| Cg (equation 16) | {:.4g} fF/um |\n| Cc (equation 17) | {:.4g} fF/um |\n| M/L | {:.4f} |\n",
                       values.ground_capacitance * 1e9, values.coupling_capacitance * 1e9, values.mutual / values.inductance);
     md << "\n## Glitch at the victim's far end\n\n";
-    md << fmt::format("Driver models come from run `{}` ({}).\n\n", models_run, fs::path(models).lexically_relative(setting.root).string());
+    md << fmt::format("Driver models come from run `{}` ({}). They were fitted to drivers {} of sample {} on {} at {} um and "
+                      "judged at {} um.\n\n",
+                      models_run, fs::path(models).lexically_relative(setting.root).string(), join_names(origin.drivers),
+                      origin.sample, join_names(origin.layers), join_lengths(origin.training_um), join_lengths(origin.unseen_um));
     md << "| Edge | Segments | Model peak (mV) | Model time (ps) | ngspice peak (mV) | ngspice time (ps) |\n";
     md << "|---|---|---|---|---|---|\n";
-    bool answered = true;
+    bool answered = true, failed = false;
     for (const Row& row : rows) {
         std::string peak, time;
         if (!row.terms.terms) {
@@ -192,17 +241,23 @@ int noise_study(const Setting& setting, const StudyOptions& options) {
             peak = fmt::format("{:.2f}", row.model.peak * 1e3);
             time = fmt::format("{:.1f}", row.model.time * 1e12);
         }
-        md << fmt::format("| {} | {} | {} | {} | {:.2f} | {:.1f} |\n", edge_name(row.edge), row.line.segments.size(), peak, time,
-                          row.peak * 1e3, row.time * 1e12);
+        const std::string spice_peak = row.failure.empty() ? fmt::format("{:.2f}", row.peak * 1e3) : "failed";
+        const std::string spice_time = row.failure.empty() ? fmt::format("{:.1f}", row.time * 1e12) : row.failure;
+        md << fmt::format("| {} | {} | {} | {} | {} | {} |\n", edge_name(row.edge), row.line.segments.size(), peak, time,
+                          spice_peak, spice_time);
+        if (!row.failure.empty()) failed = true;
     }
     md << "\nTimes run from the 50 % crossing of the aggressor driver's input to the extremum.\n";
     if (!answered)
         md << "\nThe model gives no figure for an edge without a judged driver model, and start terms never stand in for one.\n";
 
+    if (failed) md << "\nAn edge whose ngspice point failed has no reference figure, and its model figure is not judged.\n";
+
     std::ofstream(folder + "/study.md") << md.str();
     std::cout << md.str();
     if (!answered) std::cerr << "study: an edge has no judged driver model; see the table\n";
-    return answered ? 0 : 1;
+    if (failed) std::cerr << "study: an ngspice point failed; see the table\n";
+    return answered && !failed ? 0 : 1;
 }
 
 }  // namespace imtide::bench

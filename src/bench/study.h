@@ -2,7 +2,9 @@
 #pragma once
 
 #include <string>
+#include <vector>
 
+#include "bench/noise.h"
 #include "deck/setting.h"
 
 namespace imtide::bench {
@@ -16,9 +18,14 @@ struct StudyOptions {
     std::string stack = "tests/cases/stacks/asap7_kit.toml";
     std::string sample = "tests/cases/noise_sample.toml";   // input slew and model form
     std::string run = "study";
-    std::string models;   // run whose driver models the study reads; empty for ci-noise-<corner>
+    std::string models;   // run whose driver models the study reads; empty for its own, study-models-<corner>
     int jobs = 0;
 };
+
+// Drivers that the study's own model file already serves: none when the file
+// is missing or was made from another sample, stack, form or slew, so that
+// the study builds it again. A file that does not parse is an error.
+std::vector<std::string> own_model_drivers(const std::string& path, const NoiseSample& sample, const std::string& root);
 
 // Reports every input with its source, the wire's per-unit-length values and
 // segments, and the analytical and ngspice glitch on both edges

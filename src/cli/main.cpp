@@ -190,7 +190,9 @@ int main(int argc, char** argv) {
     study->add_option("--receiver", study_options.receiver, "Receiver cell");
     study->add_option("--stack", study_options.stack, "Stack file");
     study->add_option("--run", study_options.run, "Report folder under build/reports");
-    study->add_option("--models", study_options.models, "Run whose driver models to read (default: ci-noise-<corner>)");
+    study->add_option("--models", study_options.models,
+                      "Run whose driver models to read (default: the study's own, study-models-<corner>, built where it lacks "
+                      "the driver)");
     study->add_option("-j,--jobs", study_options.jobs, "ngspice workers (default: the core count)");
 
     // SPEF of one pair

@@ -53,13 +53,19 @@ struct Kit::Cache {
     }
 };
 
-namespace {
-
 std::string environment(const std::string& variable) {
     const char* value = std::getenv(variable.c_str());
-    if (!value || !*value) throw Error(fmt::format("environment variable {} is not set", variable));
-    return value;
+    if (value && *value) return value;
+    const std::string holds = variable == "FLOW_HOME" ? "the OpenROAD flow folder that holds platforms/asap7"
+                              : variable == "PDK_ROOT" ? "the folder that holds asap7/models"
+                                                       : "its folder";
+    throw Error(fmt::format("environment variable {0} is not set: export {0} as {1} before you run imtide, "
+                            "or run it through make, which sets FLOW_HOME=/opt/orfs/flow and PDK_ROOT=/opt/pdk "
+                            "when they are unset",
+                            variable, holds));
 }
+
+namespace {
 
 void require_file(const std::string& path, const std::string& what) {
     if (!fs::is_regular_file(path)) throw Error(fmt::format("{} {} does not exist", what, path));

@@ -75,6 +75,10 @@ struct Block {
 };
 
 // Reader of the kit files. Paths come from FLOW_HOME and PDK_ROOT.
+// Value of FLOW_HOME, PDK_ROOT or another kit variable; when it is unset the
+// error says what to export
+std::string environment(const std::string& variable);
+
 class Kit {
 public:
     // Throws imtide::Error naming the kit when it is not known here.

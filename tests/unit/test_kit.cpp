@@ -243,11 +243,15 @@ TEST(KitOpen, UnknownKitFails) {
 TEST(KitOpen, UnsetVariablesFail) {
     {
         ScopedEnvironment unset("FLOW_HOME", nullptr);
-        EXPECT_ERROR_NAMING(Kit::open("asap7"), "FLOW_HOME");
+        EXPECT_ERROR_NAMING(Kit::open("asap7"), "FLOW_HOME is not set", "export FLOW_HOME", "platforms/asap7");
     }
     {
         ScopedEnvironment unset("PDK_ROOT", nullptr);
-        EXPECT_ERROR_NAMING(Kit::open("asap7"), "PDK_ROOT");
+        EXPECT_ERROR_NAMING(Kit::open("asap7"), "PDK_ROOT is not set", "export PDK_ROOT", "asap7/models");
+    }
+    {
+        ScopedEnvironment empty("PDK_ROOT", "");
+        EXPECT_ERROR_NAMING(Kit::open("asap7"), "export PDK_ROOT");
     }
     EXPECT_NO_THROW(Kit::open("asap7"));
 }

@@ -11,10 +11,11 @@
 
 #include <gtest/gtest.h>
 
-#include "common/error.h"
-#include "model/driver.h"
 #include "bench/noise.h"
 #include "bench/pending.h"
+#include "bench/study.h"
+#include "common/error.h"
+#include "model/driver.h"
 #include "support.h"
 
 using namespace imtide;
@@ -411,4 +412,67 @@ TEST(DriverModels, StudyReader) {
     std::ofstream((folder / "short_span.json").string()) << short_span.dump(2);
     EXPECT_ERROR_NAMING(read_driver_model((folder / "short_span.json").string(), request), "two lengths");
     fs::remove_all(folder);
+}
+
+// The study's own driver models: which drivers a file serves, and what made it
+namespace {
+
+NoiseSample study_sample() {
+    NoiseSample sample;
+    sample.source = "tests/cases/noise_sample.toml";
+    sample.stack = root + "/tests/cases/stacks/asap7_kit.toml";
+    sample.model.form = PadeForm::paper;
+    sample.model.time_scale = true;
+    sample.input_slew = 20e-12;
+    return sample;
+}
+
+const std::string study_cases = root + "/tests/cases/study/";
+
+}  // namespace
+
+TEST(StudyModels, ServedDrivers) {
+    const NoiseSample sample = study_sample();
+    const std::vector<std::string> served = own_model_drivers(study_cases + "models_two_drivers.json", sample, root);
+    ASSERT_EQ(served.size(), 2u);
+    EXPECT_EQ(served[0], "BUFx4_ASAP7_75t_R");
+    EXPECT_EQ(served[1], "INVx2_ASAP7_75t_R");
+    EXPECT_TRUE(own_model_drivers(study_cases + "no_such_models.json", sample, root).empty());
+}
+
+// A file made from another sample or slew serves nothing, so the study builds it again
+TEST(StudyModels, OtherSourcesServeNothing) {
+    const NoiseSample sample = study_sample();
+    EXPECT_TRUE(own_model_drivers(study_cases + "models_other_sample.json", sample, root).empty());
+    EXPECT_TRUE(own_model_drivers(study_cases + "models_other_slew.json", sample, root).empty());
+    NoiseSample other_stack = sample;
+    other_stack.stack = root + "/tests/cases/stacks/override.toml";
+    EXPECT_TRUE(own_model_drivers(study_cases + "models_two_drivers.json", other_stack, root).empty());
+    NoiseSample other_form = sample;
+    other_form.model.time_scale = false;
+    EXPECT_TRUE(own_model_drivers(study_cases + "models_two_drivers.json", other_form, root).empty());
+}
+
+TEST(StudyModels, GarbledFileFails) {
+    const NoiseSample sample = study_sample();
+    EXPECT_ERROR_NAMING(own_model_drivers(study_cases + "models_garbled.json", sample, root), "models_garbled.json",
+                        "remove its folder");
+    EXPECT_ERROR_NAMING(own_model_drivers(study_cases + "models_no_drivers.json", sample, root), "models_no_drivers.json",
+                        "sample_drivers");
+}
+
+TEST(StudyModels, OriginNamesDriversAndLengths) {
+    const ModelOrigin origin = read_model_origin(study_cases + "models_two_drivers.json");
+    EXPECT_EQ(origin.run, "study-models-tt");
+    EXPECT_EQ(origin.sample, "tests/cases/noise_sample.toml");
+    ASSERT_EQ(origin.drivers.size(), 2u);
+    EXPECT_EQ(origin.drivers[1], "INVx2_ASAP7_75t_R");
+    ASSERT_EQ(origin.layers.size(), 2u);
+    ASSERT_EQ(origin.training_um.size(), 3u);
+    EXPECT_DOUBLE_EQ(origin.training_um[2], 1600);
+    ASSERT_EQ(origin.unseen_um.size(), 5u);
+    EXPECT_DOUBLE_EQ(origin.unseen_um[0], 150);
+    EXPECT_ERROR_NAMING(read_model_origin(study_cases + "no_such_models.json"), "no_such_models.json", "not found");
+    EXPECT_ERROR_NAMING(read_model_origin(study_cases + "models_garbled.json"), "models_garbled.json");
+    EXPECT_ERROR_NAMING(read_model_origin(study_cases + "models_no_drivers.json"), "sample_drivers");
 }
