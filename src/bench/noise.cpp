@@ -1,5 +1,5 @@
 // Noise bench
-#include "model/noise.h"
+#include "bench/noise.h"
 
 #include <algorithm>
 #include <cerrno>
@@ -20,7 +20,50 @@
 
 namespace fs = std::filesystem;
 
-namespace imtide::model {
+namespace imtide::bench {
+
+using deck::CellUse;
+using deck::Edge;
+using deck::NoiseCase;
+using deck::NoiseDeckSpec;
+using deck::Setting;
+using deck::WireTemperature;
+using deck::edge_name;
+using deck::fresh_report_folder;
+using deck::ladder_text;
+using deck::noise_deck;
+using deck::number;
+using deck::runner_init;
+using deck::use_cell;
+using deck::wire_temperature;
+using model::Characterization;
+using model::DriverTerms;
+using model::FitResult;
+using model::NoiseBounds;
+using model::Observation;
+using model::PointError;
+using model::Prediction;
+using model::StartRuns;
+using model::characterize;
+using model::fit_terms;
+using model::line_edge;
+using model::pade_form;
+using model::pade_form_name;
+using model::point_error;
+using model::predict;
+using model::start_terms;
+
+deck::NoiseCase bounded_case(const std::string& tag, const wire::SegmentList& line, const model::StartRuns& runs, double vdd,
+                            double far_capacitance, double input_slew, double input_start, double edge) {
+    const model::DriverTerms start = model::start_terms(runs, vdd);
+    deck::NoiseCase point;
+    point.tag = tag;
+    point.line = line;
+    const double settle = runs.unloaded_delay + model::elmore_delay(line, start.source_resistance, far_capacitance);
+    point.stop_time = input_start + input_slew / 0.8 + 2 * std::max(settle, 0.0) + edge;
+    point.max_step = input_slew / 20;
+    return point;
+}
 
 void Worst::take(double candidate, const std::string& place) {
     if (!std::isfinite(candidate)) throw Error(fmt::format("figure at {} is not finite", place));
@@ -613,9 +656,9 @@ NoiseRun run_noise(const Setting& setting, const NoiseSample& sample, const Nois
     csv << noise_csv_header();
     std::ofstream md(fmt::format("{}/noise_{}.md", run.folder, corner.name));
     md << fmt::format("# Noise bench at {}\n\n", corner.name);
-    md << fmt::format("Run `{}` of sample {}. Corner {} at {:g} V and {:g} C from {}. Wires at {:g} C ({}). Stack {}. "
+    md << fmt::format("Run `{}` of sample {}{}. Corner {} at {:g} V and {:g} C from {}. Wires at {:g} C ({}). Stack {}. "
                       "Pade form {}{}. Stimulus slew {:g} ps. Training lengths {} um, unseen lengths {} um.\n\n",
-                      options.run, sample.source, corner.name, vdd, corner.header.temperature, corner.header.source,
+                      options.run, sample.source, sample.narrowing.empty() ? "" : ", " + sample.narrowing, corner.name, vdd, corner.header.temperature, corner.header.source,
                       temperature, wire_temp.source, models["stack"].get<std::string>(), pade_form_name(sample.model.form),
                       sample.model.time_scale ? " with a fitted time scale" : "", sample.input_slew * 1e12,
                       join_um(sample.training), join_um(sample.unseen));
@@ -715,6 +758,25 @@ int noise_bench(const Setting& setting, const NoiseSample& sample, const NoiseOp
     return noise_exit_status(run);
 }
 
+ModelOrigin read_model_origin(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw Error(fmt::format("{}: driver models not found", path));
+    try {
+        nlohmann::json models;
+        in >> models;
+        ModelOrigin origin;
+        origin.run = models.at("run").get<std::string>();
+        origin.sample = models.at("sample").get<std::string>();
+        origin.drivers = models.at("sample_drivers").get<std::vector<std::string>>();
+        origin.layers = models.at("layers").get<std::vector<std::string>>();
+        origin.training_um = models.at("training_um").get<std::vector<double>>();
+        origin.unseen_um = models.at("unseen_um").get<std::vector<double>>();
+        return origin;
+    } catch (const nlohmann::json::exception& error) {
+        throw Error(fmt::format("{}: {}", path, error.what()));
+    }
+}
+
 DriverModel read_driver_model(const std::string& path, const ModelRequest& request) {
     std::ifstream in(path);
     if (!in) throw Error(fmt::format("{}: driver models not found", path));
@@ -784,4 +846,4 @@ DriverModel read_driver_model(const std::string& path, const ModelRequest& reque
     }
 }
 
-}  // namespace imtide::model
+}  // namespace imtide::bench
