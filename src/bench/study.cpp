@@ -45,14 +45,14 @@ std::string input_row(const std::string& name, const wire::Input& input, double 
 
 std::string join_names(const std::vector<std::string>& names) {
     std::string text;
-    for (const std::string& name : names) text += (text.empty() ? "" : ", ") + name;
+    for (size_t i = 0; i < names.size(); ++i) text += (i == 0 ? "" : i + 1 == names.size() ? " and " : ", ") + names[i];
     return text;
 }
 
 std::string join_lengths(const std::vector<double>& lengths_um) {
-    std::string text;
-    for (double length : lengths_um) text += (text.empty() ? "" : ", ") + fmt::format("{:.6g}", length);
-    return text;
+    std::vector<std::string> names;
+    for (double length : lengths_um) names.push_back(fmt::format("{:.6g}", length));
+    return join_names(names);
 }
 
 }  // namespace
