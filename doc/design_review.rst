@@ -10,7 +10,8 @@ from the project's own measurements, each naming the run that showed it.
 Rows 46 to 50 come from building the driver cells' Liberty, rows 51 and
 52 from running it on the whole library, and rows 53 to 56 from holding the
 written Liberty to second ngspice decks and from a probe of the characterise
-command.
+command. Rows 57 and 58 come from a run of ``make run`` as a new user would
+make it and from a second random draw of lengths.
 
 A part that is not built yet is marked so, and its case stands on
 ``signoff/pending`` until the part lands with its covering test.
@@ -34,8 +35,10 @@ A part that is not built yet is marked so, and its case stands on
        the layer and (w + t)/(w + s). ASAP7 studies read the stack file
        ``tests/cases/stacks/asap7_kit.toml`` (t = h = 2 w), where M/L is 0.86
        to 0.91.
-     - ``WirePassive.*`` (the paper's defaults on M7 at 100 um stop, the stack
-       file passes on M1 to M9); ``WireStack.ResistanceAgainstPlatform``
+     - ``WirePassive.*`` (the paper's defaults stop on every layer and name
+       the source of the thickness on M7 at 100 um, the stack file passes on
+       M1 to M9 at 100 and 2000 um, and the check stops at L = M and passes
+       just under it)
    * - 2
      - In a ``.control`` loop a point with k = 1.17 printed "Timestep too
        small" and "aborted", then a peak from the cut waveform. The next point
@@ -89,16 +92,22 @@ A part that is not built yet is marked so, and its case stands on
      - ``tests/synth/run_tests.sh`` (cases ``no_inverter``, ``no_buffer``,
        ``two_kinds``); ``make mapping`` on each written library
    * - 7
-     - A coupled point takes 0.4 to 0.8 s with cells, and 1.7 to 47 s as a
-       linear ladder with a 1 ps step and a stop at five Elmore delays.
+     - A coupled point with cells costs about 0.5 ms of one core per time
+       point, so its cost follows its stop time and largest step. BUFx4 on
+       INVx1 on M7 with a 1 ps step took 0.12 s at 100 um and 2.0 s at
+       2000 um, and 6.3 s at 2000 um with a 0.365 ps step (run
+       ``timing-issue8``).
      - serious
      - A noise transient is bounded by count (row 21), its largest step is
        a twentieth of the input edge (row 20), n uses the driver's unloaded
        edge, and CI runs a fixed sample.
-     - the timing report in ``reports/``; CI time on two cores
+     - ``reports/timing.md`` (run ``timing-issue8``); CI time on two cores
    * - 8
      - The Liberty stage was priced at the kit's 7 x 7 grid and 0.05 s a
-       point, but AOI22x1 and XOR2x1 take 0.23 and 0.28 s a point.
+       point, but one AOI22x1 arc point took 0.16 s of ngspice CPU (run
+       ``timing-issue8``), and the whole library took 16560 s of ngspice CPU
+       for 100017 points, 0.17 s a point (runs ``char-full-tt``, ``-ss`` and
+       ``-ff``).
      - serious
      - CI characterises a fixed sample of five cells at three corners, with
        one ngspice process for every arc and edge and one model load for its
@@ -120,8 +129,14 @@ A part that is not built yet is marked so, and its case stands on
      - At the paper's current density the heated-versus-cold peak noise moves
        by 0.1 to 0.3 mV on a 2000 um line, under the 1 mV floor.
      - serious
-     - Not built yet (self-heating). See row 17 for the density list.
-     - not built yet
+     - The thermal profile of equations 1 to 12, the heated segment list of
+       equations 19 to 21, ``imtide wire`` and the heated ladders of the
+       paper's Table 2 bench are built. The study and the noise bench still
+       build cold ladders, and the density list (row 17) and the
+       heated-versus-cold proof are not built yet.
+     - ``ThermalProfile.*``, ``HeatedSplit.*`` and ``HeatedSegments.*``; the
+       ``tavg_tmax`` fault; the ``sow:release3:heated_ladders``,
+       ``review:density_list`` and ``sow:release3:proof`` rows
    * - 11
      - Exchanging T_avg and T_max on a 2000 um line changes each segment
        resistance by only 1.5e-5 relative.
@@ -184,10 +199,12 @@ A part that is not built yet is marked so, and its case stands on
        M4 line, under five times the 1 mV floor. The noise half of the proof
        is never judged.
      - serious
-     - Not built yet. The rule: the density list reaches 8e10 A/m^2 (about
-       6.5 mV on that line), the runaway check stands, and each layer class
-       needs one judged noise shift and one judged delay shift.
-     - not built yet
+     - The density list and its judged shifts are not built yet. The rule:
+       the density list reaches 8e10 A/m^2 (about 6.5 mV on that line), the
+       runaway check stands, and each layer class needs one judged noise
+       shift and one judged delay shift.
+     - the ``review:density_list`` row; ``ThermalRunaway.*`` for the runaway
+       check
    * - 18
      - The plan's noise model, the paper's Pade fit of equation 28 with four
        fitted Thevenin terms, meets no arc of the CI sample at any corner:
@@ -207,23 +224,23 @@ A part that is not built yet is marked so, and its case stands on
      - The kit's extracted netlists hold 10 uohm shorts. With them the
        operating point of NAND2x1 (A = B = 0) and of MAJx2 (A = B = 0, C = 1)
        fails in Newton, gmin and source stepping alike, nodesets or not, and
-       ngspice's transient fallback ran one point for 905 s.
+       ngspice falls back to a transient operating point.
      - serious
      - The conversion raises every resistance below 1 mohm to 1 mohm, and
        every run sets ``optran 1 1 1 0 0 0`` so that an operating point that
        still fails ends the point at once. With the floor, the 38 operating
        points of the seven kinds (R flavour, tt, every input vector) solve
-       with no warning and match each cell's logic function.
+       without gmin or source stepping and match each cell's logic function.
      - ``LogicOperatingPoint.EveryCellKind``; ``KitNetlist.TinyResistorsRaised``
    * - 20
      - A largest step of a twentieth of the driver's unloaded output slew
-       (0.365 ps for BUFx4 at tt) gives a 2000 um M7 point 9275 time points
-       and 9.4 s.
+       (0.365 ps for BUFx4 at tt) gives a 2000 um M7 point 11002 time points
+       and 6.3 s.
      - minor
-     - The largest step is a twentieth of the input slew (1 ps): 3392 time
-       points and 3.4 s, with the peak unchanged to 0.01 mV and its time to
+     - The largest step is a twentieth of the input slew (1 ps): 4022 time
+       points and 2.0 s, with the peak unchanged to 0.01 mV and its time to
        0.25 ps.
-     - ``reports/timing.md`` (run ``timing-issue2``)
+     - ``reports/timing.md`` (run ``timing-issue8``)
    * - 21
      - A stop time of three analytical peak times ties every deck to the
        model under test. A fault build that patches the stamps or the Pade
@@ -233,9 +250,12 @@ A part that is not built yet is marked so, and its case stands on
      - serious
      - A noise point stops twice the driver's unloaded delay plus the
        aggressor's Elmore delay after the input ramp, plus the edge. The bound
-       comes from the segment list and the start runs alone. It gave the same
-       ngspice peaks and times as the old rule on all 64 tt points of the
-       two-cell sample (run ``dev-elmore-tt`` against ``forms-paper-1-tt``).
+       comes from the segment list and the start runs alone. When it came in
+       (commit cd9139e), it gave the same ngspice peaks and times as the old
+       rule on all 64 tt points of the two-cell sample of that time (run
+       ``dev-elmore-tt`` against ``forms-paper-1-tt``). The old rule is gone
+       and neither run's folder is kept, so the comparison cannot be
+       repeated.
      - ``Bound.ElmoreDelayByHand``; the ``faults`` check
    * - 22
      - OpenSTA 3.1 parses a SPEF ``*INDUC`` section with no warning but drops
@@ -273,15 +293,17 @@ A part that is not built yet is marked so, and its case stands on
    * - 25
      - Second review of the changed design. The driver models were applied
        to any layer and length, though only M4 and M7 at 150 to 2000 um are
-       judged. At tt, INVx1_R rising on 300 um of M9 came out 25.1 mV high
-       and its falling peak time 3.76 times its bound (run ``review-m9``).
+       judged, so a study of INVx1_R on 300 um of M9 at tt gave model figures
+       that no bench had judged.
      - serious
      - The driver models record the layers and the length span they were
        judged on, and the study gives no model figure outside it and says so
        (rows 33 and 43). Judging the other layers in ``make full`` is not
        built yet and stands on the pending list.
      - the ``layers`` and ``length_um`` fields of the driver models; the study
-       report
+       report (run ``review-m9-issue19``, which gives no model figure beside
+       ngspice's 160.96 mV at 84.0 ps rising and 218.73 mV at 92.0 ps
+       falling)
    * - 26
      - Second review of the changed design. Pairs of two drivers, built from
        the fitted terms of both, miss by up to 35.3 mV (BUFx4 on INVx1, M7,
@@ -298,20 +320,25 @@ A part that is not built yet is marked so, and its case stands on
      - Second review of the changed design. ``max_at`` returns a sample time,
        so with a 1 ps step the ngspice peak time can be off by 0.5 ps, a
        quarter of the 2 ps floor. NAND2x1_R at tt (falling, M7, 150 um)
-       reads 45.0 ps and misses at 1.10 times its bound; a 0.1 ps step reads
-       44.65 ps, which meets it (0.96).
+       reads 45.0 ps against the model's 42.5 ps and misses at 1.10 times its
+       bound (run ``ci-noise-tt``), where a reading 0.25 ps earlier would
+       meet it.
      - minor
-     - Open. The arc stays listed with both readings. A refinement of the
-       extremum between samples is not built yet.
+     - Open. The arc stays listed. A refinement of the extremum between
+       samples is not built yet.
      - the NAND2x1_R row of ``signoff/pending``
    * - 28
      - Second review of the changed design. A study of XOR2x1_R on 2500 um of
-       M2 stops with "Timestep too small" before anything switches (node a60,
-       M/L 0.908); with the coupling coefficient lowered to 0.5 the deck runs.
+       M2 at tt stops on the falling edge with "Timestep too small" at
+       0.012 ps, before anything switches (node a60, the aggressor's far end,
+       M/L 0.908). The rising edge runs, and the falling deck runs with the
+       coupling coefficient lowered to 0.5 (run ``review-m2-2500``).
      - minor
-     - Open. The failure is reported and the point gets no value; the bench's
-       lengths and layers do not reach it.
-     - none yet
+     - Open. The study reports the failed edge with the deck, the point and
+       the ngspice message beside the rising edge's figures, and exits 1.
+       The bench's lengths and layers do not reach the case.
+     - the ``tests:study_timestep:XOR2x1_ASAP7_75t_R/M2/2500um`` row; runs
+       ``review-m2-2500`` and ``review-m2-2500-issue19``
    * - 29
      - The sign-off configurations set the kind, the kit, the corners and the
        bounds themselves, so an edit of either file could loosen a bound of
@@ -371,10 +398,11 @@ A part that is not built yet is marked so, and its case stands on
        and a later study applied terms of another form as "fitted".
      - serious
      - The bench writes its models to its own run folder with the sample,
-       form, time scale, slew and stack that made them. The study reads the
-       run that ``--models`` names (``ci-noise-<corner>`` by default) and
-       refuses a file whose form, time scale, slew, stack or receiver differ.
-     - ``DriverModels.StudyReader``
+       form, time scale, slew and stack that made them. The study reads its
+       own run ``study-models-<corner>``, or the run that ``--models`` names,
+       and refuses a file whose form, time scale, slew, stack or receiver
+       differ (row 57).
+     - ``DriverModels.StudyReader``; ``StudyModels.*``
    * - 35
      - The header check ignored unknown cards, and ``.param vdd=abc`` ended
        in "internal error: stod" (exit 3).
@@ -450,45 +478,55 @@ A part that is not built yet is marked so, and its case stands on
        judged, and it stopped with "FLOW_HOME is not set" in a shell without
        the kit variables.
      - serious
-     - Where the named run has no models, the study builds them with the
-       bench's own runs for its driver (cached decks are not run again). It
-       never answers from start terms, and an edge without a judged model
-       gives no model figure and exit status 1. The Makefile defaults
-       ``FLOW_HOME`` and ``PDK_ROOT`` as ``.ci/run`` does, and the glitch
-       table goes to standard output as well as the report.
-     - ``make run`` on a fresh clone (see the closing note of this change)
+     - The study builds the models it lacks with the bench's own runs in its
+       own run folder (row 57; cached decks are not run again). It never
+       answers from start terms, and an edge without a judged model gives no
+       model figure and exit status 1. The Makefile defaults ``FLOW_HOME``
+       and ``PDK_ROOT`` as ``.ci/run`` does, the command says what to export
+       when either is unset, and the glitch table goes to standard output as
+       well as the report.
+     - ``make run`` on a fresh clone (run ``make-run-issue19``, README);
+       ``KitOpen.UnsetVariablesFail``
    * - 44
      - The stack file's capacitance was never compared with the platform.
        ``setRC.tcl`` gives 0.147 to 0.189 fF/um on M2 to M7, and Cg + Cc of
-       the stack file is 0.073 fF/um (50 to 62 % low).
+       the stack file, for a wire with one ground plane and one neighbour, is
+       0.073 fF/um (50 to 62 % low).
      - moderate
-     - None in this change; the stack is not changed. Equation 16 counts one
-       ground plane under the wire, while a routed ASAP7 wire has a layer
-       above and below it, and a second neighbour adds another Cc (0.126
-       fF/um). Each layer that misses stands on the pending list with its
-       error.
+     - None in this change, and the stack is not changed. Equation 16 counts
+       one ground plane under the wire and equation 17 one neighbour, while a
+       routed ASAP7 wire has a layer above and below it and a neighbour on
+       each side. Twice Cg + Cc is 0.146 fF/um, which is still 21 % under
+       ``setRC.tcl`` on M2, 23 % on M4, 17 % on M6 and 15 % on M5, and
+       within 6 % on M3 and M7. The stack file's geometry does not explain
+       that remainder. Each layer that misses on the one-neighbour comparison
+       stands on the pending list with both figures.
      - ``WireStack.CapacitanceAgainstPlatform``; the
        ``tests:stack_capacitance`` rows
    * - 45
-     - A random draw of unseen lengths (seed 20261220, log-uniform in 120 to
-       2400 um) found arcs that miss on lengths the committed lists lack.
+     - Two random draws of unseen lengths (seeds 20261220 and 20261221,
+       log-uniform in 120 to 2400 um) found arcs that miss on lengths the
+       committed lists lack.
      - moderate
-     - None to the model in this change. The draw is kept as a sample under
-       ``tests/cases/draw/`` with its generator, and each miss stands as a
-       ``draw:noise:`` row with its figures. Such rows excuse nothing, and CI
-       does not run the draw.
-     - runs ``draw-20261220-tt``, ``-ss`` and ``-ff``
+     - None to the model in this change. Each draw is kept as a sample under
+       ``tests/cases/draw/`` (``noise_draw_20261220.toml`` and
+       ``noise_draw_20261221.toml``) with its generator, and each miss stands
+       as a ``draw:noise:SEED:`` row with its figures. The key holds the seed
+       because seven rows of the second draw name the cell, corner and edge of
+       a row of the first. Such rows excuse nothing, and CI does not run the
+       draw.
+     - runs ``draw-20261220-issue19-tt``, ``-ss`` and ``-ff``, and
+       ``draw-20261221-tt``, ``-ss`` and ``-ff``
    * - 46
      - Arc decks with a largest step of a twentieth of the input ramp, up to
-       10 ps, gave BUFx4 a fall slew of 19.5 ps at 160 ps and 0.72 fF, where
-       a 0.1 ps step gives 14.75 ps. A slow ramp into a small load switches
-       the output in a few ps, so the sign-off's ``arcs`` check failed at a
-       grid point by 31 %.
+       10 ps, gave BUFx4 too long a fall slew at 160 ps and 0.72 fF. A slow
+       ramp into a small load switches the output in a few ps, so the
+       sign-off's ``arcs`` check failed at that grid point.
      - serious
      - The largest step is a fifth of the output time constant (the drive
        resistance at half swing from the DC sweep times the load plus 2 fF),
        a fifth of the ramp and 10 ps at most. The same point then gives
-       14.8 ps.
+       14.75 ps at tt (run ``char-ci-tt``).
      - sign-off ``arcs`` at grid and between points; runs ``char-ci-tt``,
        ``-ss`` and ``-ff``
    * - 47
@@ -533,9 +571,10 @@ A part that is not built yet is marked so, and its case stands on
        largest delay and that state's transition. The two states of XOR2x1
        are close in delay and far apart in transition, so the slowest state
        changed between grid points and the transition table mixed the two.
-       On XOR2x1_ASAP7_75t_SL at ss, A to Y rising, it gave 59.4 ps at
-       140 ps and 4.32 fF, where the states gave 51.2 and 80.2 ps (sign-off
-       of ``imtide_full`` on runs ``char-full-*`` before the fix).
+       On XOR2x1_ASAP7_75t_SL at ss, A to Y rising, such a table built from
+       the state tables of run ``char-full-ss`` reads 59.4 ps at 140 ps and
+       4.32 fF, where that run's own simulations of the two states give 51.3
+       and 79.9 ps.
      - moderate
      - The default transition is the largest of the side states at each
        grid point, and the delay stays that of the slowest state. A default
@@ -547,15 +586,20 @@ A part that is not built yet is marked so, and its case stands on
      - The default delay has a kink where two side states cross. The XOR2x1
        states cross between 11.52 and 23.04 fF, and the default arc from A
        falling on XOR2x1_ASAP7_75t_SL at ss read 3.2 ps high at 60 ps and
-       17.28 fF, 1.02 of 5 % or 2 ps. Every XOR2x1 flavour reached 0.62 to
-       0.98 at some corner. The sign-off's ``arcs`` check, which simulates
-       one point between grid points per table, passed all 3344 items.
+       17.28 fF, 1.02 of 5 % or 2 ps, on a grid without that load. The other
+       flavours and corners reached 0.77 to 0.98 in that grid cell (runs
+       ``char-xor2-ten-loads-tt``, ``-ss`` and ``-ff``). The sign-off's
+       ``arcs`` check simulates one point between grid points per table and
+       does not reach that centre.
      - serious
      - The grid holds 17.28 fF as well, which costs 10 % more points. The
        worst default arc of the 21 cells is then 0.79, on
        XOR2x1_ASAP7_75t_SL at ff between 23.04 and 46.08 fF, where its
        states cross at that corner.
-     - runs ``char-full-tt``, ``-ss`` and ``-ff``; ``CharGrid.CommittedGridReads``
+     - runs ``char-full-tt``, ``-ss`` and ``-ff`` with the load and
+       ``char-xor2-ten-loads-*`` without it
+       (``tests/cases/liberty/grid_without_17p28.toml``);
+       ``CharGrid.CommittedGridReads``
    * - 53
      - The arc decks tied a high side pin to the ``vdd`` whose charge they
        count, so the charge that the output couples into the side pin's gate
@@ -639,3 +683,35 @@ A part that is not built yet is marked so, and its case stands on
        ``CacheDigest.*``; ``LibertyHeaderValues.*``;
        ``LibertyWriterFinite.*``; the ``nan_*`` and ``inf_*`` cases of
        ``tests/synth/run_tests.sh``
+   * - 57
+     - On a fresh clone with an empty ``HOME`` and no kit variables, ``make
+       run JOBS=3`` characterised the five CI cells at tt, ss and ff where the
+       study needs two cells at tt, and fitted with eight ngspice workers
+       because ``-j`` was not passed. It wrote a one-driver fit under the CI
+       bench's run ``ci-noise-tt``, whose report still named
+       ``tests/cases/noise_sample.toml``, so a second study with INVx2 stopped
+       with "the sample of run ci-noise-tt does not hold INVx2_ASAP7_75t_R".
+     - serious
+     - ``make run`` characterises the study's driver and receiver at tt into
+       ``build/lib-study/`` (run ``char-study-tt``) and passes ``-j $(JOBS)``
+       to every step. The study builds its models in its own run
+       ``study-models-<corner>``, adds a driver that the file lacks by running
+       the bench on the drivers it held and the new one, and never builds
+       under the run that ``--models`` names. The bench report says how the
+       study cut the sample, and the study report names the drivers, sample,
+       layers and lengths of the models it read. A second study with INVx2
+       answered after the first with BUFx4.
+     - ``StudyModels.*``; ``make run`` on a fresh clone of 755b79b in
+       6 min 44 s (run ``make-run-issue19``), then a study with INVx2 there
+   * - 58
+     - A second random draw (seed 20261221) found misses whose cell, corner
+       and edge were those of rows of the first draw, so seven new rows would
+       have had the keys of old ones, and the check for rows listed twice
+       covered only ``drivers:`` and ``pairs:``.
+     - minor
+     - Every ``draw:`` key holds its seed (``draw:noise:SEED:ITEM``), and the
+       pending reader refuses any key listed twice and a draw key without a
+       seed, naming the line of each.
+     - ``Pending.RefusesBadRows`` (cases ``pending_twice_draw``,
+       ``pending_twice_project`` and ``pending_draw_no_seed``); runs
+       ``draw-20261221-tt``, ``-ss`` and ``-ff``

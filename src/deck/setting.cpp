@@ -121,8 +121,8 @@ std::vector<std::string> cell_nodeset(const Setting& setting, const CellUse& use
 
 std::vector<std::string> runner_init(const Setting& setting) {
     const std::string pdk = kit::environment("PDK_ROOT");
-    // The fallback once ran a MAJx2 operating point for over ten minutes; a
-    // miss now fails the point at once.
+    // The transient fallback of op has no bound by count, so a point that
+    // Newton and stepping miss fails at once.
     return {fmt::format("osdi {}/asap7/models/osdi/bsimcmg.osdi", pdk), "optran 1 1 1 0 0 0"};
 }
 

@@ -322,8 +322,7 @@ TEST(LogicOperatingPoint, EveryCellKind) {
     options.use_cache = false;
     // Turn off the transient fallback of op, so that a point that Newton
     // iteration, gmin stepping and source stepping cannot solve fails after a
-    // bounded number of iterations. The fallback ran for 15 minutes on
-    // NAND2x1 at A=0 B=0 before it was stopped.
+    // bounded number of iterations. The fallback itself has no bound by count.
     options.init = {"osdi " + osdi.string(), "optran 1 1 1 0 0 0"};
     std::cout << "running " << decks.size() << " operating points of " << kinds.size() << " cell kinds at tt, "
               << vdd << " V\n";

@@ -14,8 +14,8 @@
 # 11.52 and 23.04 fF, so the bilinear value at the centre of that cell ran up
 # to 3.2 ps over the slower state. XOR2x1_ASAP7_75t_SL at ss, A to Y falling,
 # missed by 1.02 of 5 % or 2 ps at 60 ps and 17.28 fF, and every flavour of
-# XOR2x1 reached 0.62 to 0.98 at some corner (runs char-full-tt, char-full-ss
-# and char-full-ff on the grid without it).
+# XOR2x1 reached 0.77 to 0.98 at some corner (runs char-xor2-ten-loads-tt, -ss
+# and -ff on tests/cases/liberty/grid_without_17p28.toml).
 slews_ps = [5, 10, 20, 40, 80, 120, 160, 240, 320]
 loads_ff = [0.72, 1.44, 2.88, 5.76, 11.52, 17.28, 23.04, 46.08, 92.16, 184.32, 368.64]
 

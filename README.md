@@ -8,15 +8,18 @@ received by ASAP7 cells, in two ways that are held against each other:
 
 - an analytical RLC model after the paper "An RLC interconnect analyzable
   crosstalk model considering self-heating effect" (Section 3), whose moments
-  and second-order Pade fit give the peak noise and its time in microseconds;
+  and second-order Pade fit give the peak noise and its time;
 - ngspice transistor-level runs of the same wires as a distributed RLC ladder
   with the kit's own cells as drivers and receivers.
 
 The driver cells enter the analytical model as Thevenin terms that are fitted
 to ngspice on a few training lengths and then judged on lengths that the fit
-never saw. Imtide also characterises the driver cells in ngspice and writes
-their Liberty per corner, which OpenSTA and Yosys read. The method, its readings of the paper and the measured reasons for
-each departure are in `doc/design_review.rst`.
+never saw. The model's form, the paper's Pade fit with a fitted term that
+scales its peak time, was chosen after its results on those lengths had been
+seen, as the report "Peak-time forms of the noise model" records. Imtide also
+characterises the driver cells in ngspice and writes their Liberty per corner,
+which OpenSTA and Yosys read. The method, its readings of the paper and the
+measured reasons for each departure are in `doc/design_review.rst`.
 
 ## Commands
 
@@ -24,18 +27,23 @@ Run both from the project root.
 
 | Command | What it does |
 |---|---|
-| `make run` | installs what is missing, builds, and runs the default study: 1000 um of M7 between BUFx4 and INVx1 at tt, then writes its SPEF and reads it into OpenSTA |
+| `make run` | installs what is missing, builds, characterises BUFx4 and INVx1 at tt into `build/lib-study/`, runs the default study (1000 um of M7 between BUFx4 and INVx1 at tt, with the driver models it builds in run `study-models-tt`), then writes its SPEF and reads it into OpenSTA over that Liberty |
 | `make test` | installs what is missing, builds, runs the unit tests and the tests of the mapping check, checks `signoff/pending`, runs the CI noise bench, characterises the CI sample of driver cells and writes their Liberty at tt, ss and ff, maps a small design onto each library and reads SPEF pairs over it, runs `signoff run signoff/imtide.toml`, then prints `signoff/pending` |
 
 Both default `FLOW_HOME` to `/opt/orfs/flow` and `PDK_ROOT` to `/opt/pdk`
-when your shell does not set them.
+when your shell does not set them, and `JOBS` (the core count by default)
+sets the compiler jobs and the ngspice workers of every step. On a fresh clone
+with an empty `HOME` and no kit variables, `make run JOBS=3` took 6 min 44 s
+on this machine, the build included (run `make-run-issue19`, on commit
+755b79b). Run outside make, `build/cmake/bin/imtide` needs both variables
+exported and says so when one is missing.
 
 The command `build/cmake/bin/imtide` has these subcommands beside the ones
 that the make targets call:
 
 | Subcommand | What it does |
 |---|---|
-| `study` | analytical and ngspice glitch of one net, both edges, with every input and its source, from the driver models of the run that `--models` names (default `ci-noise-<corner>`, built first where it is missing) |
+| `study` | analytical and ngspice glitch of one net, both edges, with every input and its source, from the study's own driver models in run `study-models-<corner>` (built or extended for its driver), or from the run that `--models` names |
 | `bench noise` | the driver fit and its judgement on unseen lengths, per corner; its driver models go to its own run folder |
 | `pending` | refuses a `signoff/pending` whose rows would excuse an accuracy gate, or whose noise rows lack their check or figure |
 | `wire` | the multilevel thermal profile of a line and its heated segment list |
@@ -89,8 +97,10 @@ Every package named for the project was served by Debian.
 | `src/kit` | tech LEF, shipped Liberty headers, cell resolver, netlist conversion, logic states for `.nodeset` |
 | `src/wire` | equations 14 to 17, the L - M check, the segment rule, stack files, the multilevel heat equation and the temperature split |
 | `src/spice` | deck rendering, the ngspice worker pool and its cache |
-| `src/model` | ladder moments, Pade fit, driver terms and fit, noise bench, single-net study, deck timing |
-| `src/char` | characterisation of the driver cells: arcs, tables, DC sweeps, power, the checks between grid points and the data file |
+| `src/deck` | corner settings, cell uses and instance lines, run folders, and the coupled and linear ladder decks |
+| `src/char` | characterisation of the driver cells: arcs, pin capacitance, tables, DC sweeps, power, the checks between grid points and the data file |
+| `src/model` | equations 22 to 29 and the driver model: ladder moments, Pade fit, driver terms, their start runs and fit |
+| `src/bench` | the noise bench, the single-net study, the paper's Table 2 bench, the deck cost bench and the pending-list reader |
 | `src/format` | SPEF and Verilog of a coupled pair, and the Liberty writer |
 | `synth/` | Yosys script and the mapping check of each written library |
 | `sta/` | OpenSTA scripts: the SPEF read and the timing of the mapped design |

@@ -2,8 +2,10 @@
 
 Imtide characterises its driver cells in ngspice and writes one Liberty file
 per corner, `build/lib/<corner>/imtide_asap7_<corner>.lib`. OpenSTA and Yosys
-read these files, the Release 2 paths are timed with them, and the driver
-model of the noise bench reads the characterisation data that made them. No
+read these files in the mapping check and the SPEF reads below. Timing the
+Release 2 paths with them is planned and not built yet. The noise bench's
+driver model is planned to read the characterisation data that made them, and
+until then it fits Thevenin terms to the bench's own ngspice runs. No
 table is taken from the kit's shipped Liberty. Only the header values (units,
 thresholds, nominal voltage, temperature and process, and the operating
 conditions) come from the shipped file of the same corner.
@@ -186,15 +188,17 @@ The default arc's transition is the largest of the side states, not the
 transition of the slowest state. Where two states are close in delay but far
 apart in transition, the slowest state changes from one grid point to the
 next, and a table of that state's transition mixes the two between grid
-points. On XOR2x1_ASAP7_75t_SL at ss, A to Y rising, such a table gave
-59.4 ps at 140 ps and 4.32 fF, where the sign-off's runs of the two states
-gave 51.2 and 80.2 ps.
+points. On XOR2x1_ASAP7_75t_SL at ss, A to Y rising, such a table built from
+the state tables of run `char-full-ss` reads 59.4 ps at 140 ps and 4.32 fF,
+where that run's own simulations of the two states there give 51.3 and
+79.9 ps.
 
 The default delay has a kink where two side states cross, and a grid cell
 that holds the crossing reads high in its middle. The XOR2x1 arcs cross
 between 11.52 and 23.04 fF, where the default arc from A falling on
-XOR2x1_ASAP7_75t_SL at ss read 3.2 ps (1.02 of the bound) over the slower
-state at 60 ps and 17.28 fF. The grid therefore holds 17.28 fF as well.
+XOR2x1_ASAP7_75t_SL at ss reads 3.2 ps (1.02 of the bound) over the slower
+state at 60 ps and 17.28 fF on a grid without that load (run
+`char-xor2-ten-loads-ss`). The grid therefore holds 17.28 fF as well.
 
 ## What the sign-off leaves to the project
 

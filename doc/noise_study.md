@@ -7,9 +7,8 @@ INVx1 of the same flavour receives each far end. The victim's driver holds its
 wire at the rail that the aggressor leaves, so the glitch moves toward the
 middle of the supply.
 
-Imtide gives the glitch twice: from the analytical model, in microseconds, and
-from an ngspice run of the same segment list with the kit's transistor
-netlists. The model needs the driver's Thevenin terms, which the noise bench
+Imtide gives the glitch twice: from the analytical model, and from an
+ngspice run of the same segment list with the kit's transistor netlists. The model needs the driver's Thevenin terms, which the noise bench
 fits to ngspice for each cell, corner and edge.
 
 ## Commands
@@ -20,7 +19,7 @@ Run every command from the project root.
 |---|---|
 | `build/cmake/bin/imtide study --corner tt --layer M7 --length 1000 --driver BUFx4_ASAP7_75t_R` | one net, both edges: the glitch table on standard output and in `build/reports/study/study.md` |
 | `build/cmake/bin/imtide bench noise --corner tt --run ci-noise-tt` | the CI sample of `tests/cases/noise_sample.toml`: figures on standard output, the report and the driver models in `build/reports/ci-noise-tt/` |
-| `make run` | the default study above |
+| `make run` | characterises BUFx4 and INVx1 at tt into `build/lib-study/` (run `char-study-tt`), runs the default study above, then writes its SPEF and reads it into OpenSTA over that Liberty; `JOBS` sets the ngspice workers of every step |
 | `make full` | the bench on all 21 drivers at tt, ss and ff, then `signoff run signoff/imtide_full.toml` |
 
 Every run empties its folder under `build/reports/` before it starts, so a
@@ -28,18 +27,36 @@ run that fails leaves no report of an earlier one. The bench exits with a
 non-zero status when any ngspice point fails.
 
 The bench writes its driver models to `drivers_<corner>.json` in its own run
-folder, with the sample, Pade form, input slew and stack that made them. The
-study reads the models of the run that `--models` names, by default the CI run
-`ci-noise-<corner>`. It refuses a model file whose form, time scale, slew,
-stack or receiver differ from its own. Where that run has no model file yet,
-the study builds one first with the bench's own runs for its driver (cached
-decks are not simulated again), which is what happens on a fresh clone.
+folder, with the sample, Pade form, input slew and stack that made them. By
+default the study reads its own models in run `study-models-<corner>`. Where
+that file lacks the study's driver, the study runs the bench again on the
+drivers that the file held and the new one, with no pairs, and the bench
+report says how the sample was cut (cached decks are not simulated again).
+The first study on a fresh clone therefore builds the models of its driver,
+and a second study with another driver adds that driver. With `--models RUN`
+the study reads the models of another run, for example `ci-noise-tt` after
+`make test`, and stops when that run has none. It never writes into a run of
+another command. The study report names the models' run, the drivers they
+were fitted to, the sample, the layers, and the training and unseen lengths.
+A model file whose form, time scale, slew, stack or receiver differ from the
+study's own is refused.
+
+The commands read the kit from `FLOW_HOME` and `PDK_ROOT`. The make targets
+set them to `/opt/orfs/flow` and `/opt/pdk` when your shell does not. When
+you run `build/cmake/bin/imtide` yourself, export both first, or it stops at
+once:
+
+```
+imtide: environment variable FLOW_HOME is not set: export FLOW_HOME as the OpenROAD flow folder that holds platforms/asap7 before you run imtide, or run it through make, which sets FLOW_HOME=/opt/orfs/flow and PDK_ROOT=/opt/pdk when they are unset
+```
 
 The study answers from fitted terms only, for an arc that met both bounds on
 every unseen length and a net inside the layers and lengths that the run
 judged (M4 and M7, 150 to 2000 um in CI). Outside that span, or for an arc
 that missed, the model columns say why there is no figure and the study exits
-with status 1. The ngspice columns are always filled.
+with status 1. An edge whose ngspice point fails gives "failed" and the
+ngspice message in its columns, the other edge is still reported, and the
+study exits with status 1.
 
 ## Inputs
 

@@ -31,7 +31,7 @@ judged there against the slowest side state and the largest transition.
 | Points | Why | Error that called for them |
 |---|---|---|
 | transitions 120 and 240 ps (added for the CI sample) | the centres of the 160 to 320 ps cells | 0.65 of 5 % or 2 ps, NAND2x1_ASAP7_75t_R at ff on the kit's seven transitions (run `char-grid7-ff`) |
-| load 17.28 fF | the two side states of XOR2x1 cross in delay between 11.52 and 23.04 fF, and the default delay, the larger of the two, has a kink there | 1.02, XOR2x1_ASAP7_75t_SL at ss, A to Y falling, default arc, 60 ps and 17.28 fF (3.2 ps over the slower state); every XOR2x1 flavour reached 0.62 to 0.98 at some corner |
+| load 17.28 fF | the two side states of XOR2x1 cross in delay between 11.52 and 23.04 fF, and the default delay, the larger of the two, has a kink there | 1.02, XOR2x1_ASAP7_75t_SL at ss, A to Y falling, default arc, 60 ps and 17.28 fF (3.2 ps over the slower state); the other flavours and corners reached 0.77 to 0.98 in that cell (runs `char-xor2-ten-loads-tt`, `-ss` and `-ff`, the three XOR2x1 flavours on the grid less 17.28 fF) |
 
 The point was added to the whole grid rather than to XOR2x1 alone, because it
 costs 10 % more points and keeps one table template per library. With it the
