@@ -476,3 +476,17 @@ TEST(StudyModels, OriginNamesDriversAndLengths) {
     EXPECT_ERROR_NAMING(read_model_origin(study_cases + "models_garbled.json"), "models_garbled.json");
     EXPECT_ERROR_NAMING(read_model_origin(study_cases + "models_no_drivers.json"), "sample_drivers");
 }
+
+// A study never builds models under a run that --models names, and stops when it has none
+TEST(StudyModels, NamedRunWithoutModelsFails) {
+    const fs::path build = scratch("study_models");
+    const Setting setting{kit::Kit::open("asap7"), root, build.string(), root + "/templates"};
+    StudyOptions options;
+    options.run = "study-named";
+    options.models = "ci-noise-tt";
+    EXPECT_ERROR_NAMING(noise_study(setting, options), "run ci-noise-tt has no driver models", "leave out --models");
+    EXPECT_FALSE(fs::exists(build / "reports" / "ci-noise-tt"));
+    options.models = "study-named";
+    EXPECT_ERROR_NAMING(noise_study(setting, options), "both study-named");
+    fs::remove_all(build);
+}
