@@ -767,6 +767,10 @@ ModelOrigin read_model_origin(const std::string& path) {
         ModelOrigin origin;
         origin.run = models.at("run").get<std::string>();
         origin.sample = models.at("sample").get<std::string>();
+        origin.stack = models.at("stack").get<std::string>();
+        origin.pade = models.at("pade").get<std::string>();
+        origin.time_scale = models.at("time_scale").get<bool>();
+        origin.input_slew_ps = models.at("input_slew_ps").get<double>();
         origin.drivers = models.at("sample_drivers").get<std::vector<std::string>>();
         origin.layers = models.at("layers").get<std::vector<std::string>>();
         origin.training_um = models.at("training_um").get<std::vector<double>>();

@@ -155,7 +155,9 @@ struct DriverModel {
 
 // What made a driver model file: its run, sample, drivers, layers and lengths
 struct ModelOrigin {
-    std::string run, sample;
+    std::string run, sample, stack, pade;
+    bool time_scale = false;
+    double input_slew_ps = 0;
     std::vector<std::string> drivers, layers;
     std::vector<double> training_um, unseen_um;
 };

@@ -9,7 +9,6 @@
 #include <sstream>
 
 #include <fmt/format.h>
-#include <nlohmann/json.hpp>
 
 #include "bench/noise.h"
 #include "common/error.h"
@@ -59,20 +58,18 @@ std::string join_lengths(const std::vector<double>& lengths_um) {
 
 std::vector<std::string> own_model_drivers(const std::string& path, const NoiseSample& sample, const std::string& root) {
     if (!fs::exists(path)) return {};
+    ModelOrigin origin;
     try {
-        std::ifstream in(path);
-        nlohmann::json models;
-        in >> models;
-        const bool same = models.at("sample").get<std::string>() == sample.source &&
-                          models.at("stack").get<std::string>() == fs::path(sample.stack).lexically_relative(root).string() &&
-                          models.at("pade").get<std::string>() == model::pade_form_name(sample.model.form) &&
-                          models.at("time_scale").get<bool>() == sample.model.time_scale &&
-                          std::fabs(models.at("input_slew_ps").get<double>() - sample.input_slew * 1e12) <= 1e-9 * sample.input_slew * 1e12;
-        if (!same) return {};
-        return models.at("sample_drivers").get<std::vector<std::string>>();
-    } catch (const nlohmann::json::exception& error) {
-        throw Error(fmt::format("{}: {}; remove its folder and the study builds it again", path, error.what()));
+        origin = read_model_origin(path);
+    } catch (const Error& error) {
+        throw Error(fmt::format("{}; remove its folder and the study builds it again", error.what()));
     }
+    const double slew_ps = sample.input_slew * 1e12;
+    const bool same = origin.sample == sample.source &&
+                      origin.stack == fs::path(sample.stack).lexically_relative(root).string() &&
+                      origin.pade == model::pade_form_name(sample.model.form) && origin.time_scale == sample.model.time_scale &&
+                      std::fabs(origin.input_slew_ps - slew_ps) <= 1e-9 * slew_ps;
+    return same ? origin.drivers : std::vector<std::string>{};
 }
 
 int noise_study(const Setting& setting, const StudyOptions& options) {
@@ -87,19 +84,19 @@ int noise_study(const Setting& setting, const StudyOptions& options) {
     wire::PerUnitLength values = wire::per_unit_length(stack, options.layer, options.length, temperature.value);
     wire::check_passive(values, layer, options.length);
 
-    const std::string folder = fresh_report_folder(setting, options.run);
-
-    // Read another run's driver models, or build the study's own
+    // Check the models' run before the study's own folder is emptied, because the two may be one
     const std::string models_run = options.models.empty() ? "study-models-" + corner.name : options.models;
     if (models_run == options.run) throw Error(fmt::format("study: the study's run and its models' run are both {}", models_run));
     const std::string models = fmt::format("{}/reports/{}/drivers_{}.json", setting.build, models_run, corner.name);
     const kit::Cell driver_cell = setting.kit.cell(options.driver);
-    if (!options.models.empty()) {
-        if (!fs::exists(models))
-            throw Error(fmt::format("study: run {} has no driver models at {}; run the bench that makes them, or leave out "
-                                    "--models so that the study builds its own in run study-models-{}",
-                                    models_run, models, corner.name));
-    } else {
+    if (!options.models.empty() && !fs::exists(models))
+        throw Error(fmt::format("study: run {} has no driver models at {}; run the bench that makes them, or leave out "
+                                "--models so that the study builds its own in run study-models-{}",
+                                models_run, models, corner.name));
+    const std::string folder = fresh_report_folder(setting, options.run);
+
+    // Build or extend the study's own driver models
+    if (options.models.empty()) {
         std::vector<std::string> drivers = own_model_drivers(models, sample, setting.root);
         if (std::find(drivers.begin(), drivers.end(), options.driver) == drivers.end()) {
             const std::string bench_receiver = sample.receiver_kind + "_ASAP7_75t_" + driver_cell.flavour;

@@ -74,11 +74,11 @@ struct Block {
     std::vector<std::string> gates;
 };
 
-// Reader of the kit files. Paths come from FLOW_HOME and PDK_ROOT.
 // Value of FLOW_HOME, PDK_ROOT or another kit variable; when it is unset the
 // error says what to export
 std::string environment(const std::string& variable);
 
+// Reader of the kit files. Paths come from FLOW_HOME and PDK_ROOT.
 class Kit {
 public:
     // Throws imtide::Error naming the kit when it is not known here.

@@ -483,10 +483,15 @@ TEST(StudyModels, NamedRunWithoutModelsFails) {
     const Setting setting{kit::Kit::open("asap7"), root, build.string(), root + "/templates"};
     StudyOptions options;
     options.run = "study-named";
+    const fs::path kept = build / "reports" / "study-named" / "drivers_tt.json";
+    fs::create_directories(kept.parent_path());
+    std::ofstream(kept) << "{}\n";
     options.models = "ci-noise-tt";
     EXPECT_ERROR_NAMING(noise_study(setting, options), "run ci-noise-tt has no driver models", "leave out --models");
     EXPECT_FALSE(fs::exists(build / "reports" / "ci-noise-tt"));
+    EXPECT_TRUE(fs::exists(kept)) << "the study's folder was emptied before its models' run was checked";
     options.models = "study-named";
     EXPECT_ERROR_NAMING(noise_study(setting, options), "both study-named");
+    EXPECT_TRUE(fs::exists(kept)) << "the models of a run named twice were removed";
     fs::remove_all(build);
 }
