@@ -4,7 +4,8 @@ BUILD ?= build/cmake
 JOBS ?= $(shell nproc)
 IMTIDE = $(BUILD)/bin/imtide
 CORNERS = tt ss ff
-STUDY_DRIVER = BUFx4_ASAP7_75t_R
+STUDY_AGGRESSOR = BUFx4_ASAP7_75t_R
+STUDY_VICTIM = INVx1_ASAP7_75t_R
 STUDY_RECEIVER = INVx1_ASAP7_75t_R
 CI_CELLS = INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R BUFx4_ASAP7_75t_R NAND2x1_ASAP7_75t_R XOR2x1_ASAP7_75t_R
 KINDS = INVx1 INVx2 BUFx4 NAND2x1 AOI22x1 XOR2x1 MAJx2
@@ -71,6 +72,7 @@ mapping: liberty
 report-tests:
 	tests/tools/test_liberty_report.sh
 	tests/tools/test_liberty_full_report.sh
+	tests/tools/test_noise_forms_report.sh
 
 # Read SPEF pairs with the CI sample's multi-input drivers over Imtide's Liberty
 spef-reads: liberty
@@ -87,22 +89,25 @@ mapping-tests:
 	tests/synth/run_tests.sh
 
 # Run the CI studies, which fill the simulation cache that the sign-off reads
-studies: build
+studies: liberty
 	@for corner in $(CORNERS); do \
 	  echo "studies: noise bench at $$corner"; \
-	  $(IMTIDE) bench noise --corner $$corner --run ci-noise-$$corner -j $(JOBS) || exit 1; \
+	  $(IMTIDE) bench noise --corner $$corner --characterisation char-ci-$$corner --run ci-noise-$$corner -j $(JOBS) || exit 1; \
 	done
 
 signoff: pending studies liberty mapping spef-reads
 	signoff run signoff/imtide.toml
 
-# Run the default study, then write its SPEF and read it into OpenSTA over a
-# Liberty of the two cells it uses, kept apart from the CI sample's
+# Characterise the study's cells, run the default study from their data, then
+# write its SPEF and read it into OpenSTA over a Liberty of those cells, kept
+# apart from the CI sample's. The cell list goes through sort, which drops a
+# cell named twice, because characterise refuses one.
 run: build
-	$(IMTIDE) characterise --corner tt --cells $(STUDY_DRIVER) $(STUDY_RECEIVER) --run char-study-tt \
-	  --library-folder build/lib-study -j $(JOBS)
-	$(IMTIDE) study --corner tt --layer M7 --length 1000 --driver $(STUDY_DRIVER) --receiver $(STUDY_RECEIVER) -j $(JOBS)
-	$(IMTIDE) spef --corner tt --layer M7 --length 1000 --driver $(STUDY_DRIVER) --receiver $(STUDY_RECEIVER) \
+	$(IMTIDE) characterise --corner tt --cells $(sort $(STUDY_AGGRESSOR) $(STUDY_VICTIM) $(STUDY_RECEIVER)) \
+	  --run char-study-tt --library-folder build/lib-study -j $(JOBS)
+	$(IMTIDE) study --corner tt --layer M7 --length 1000 --aggressor $(STUDY_AGGRESSOR) --victim $(STUDY_VICTIM) \
+	  --receiver $(STUDY_RECEIVER) --characterisation char-study-tt -j $(JOBS)
+	$(IMTIDE) spef --corner tt --layer M7 --length 1000 --driver $(STUDY_AGGRESSOR) --receiver $(STUDY_RECEIVER) \
 	  --liberty build/lib-study/tt/imtide_asap7_tt.lib --out build/spef/study
 
 # Characterise the whole library of 21 driver cells into build/lib-full
@@ -142,7 +147,7 @@ full-report:
 full: pending full-liberty full-mapping full-spef-reads
 	@for corner in $(CORNERS); do \
 	  echo "full: noise bench at $$corner"; \
-	  $(IMTIDE) bench noise --corner $$corner --sample tests/cases/noise_full.toml --run full-noise-$$corner -j $(JOBS) || exit 1; \
+	  $(IMTIDE) bench noise --corner $$corner --characterisation char-full-$$corner --sample tests/cases/noise_full.toml --run full-noise-$$corner -j $(JOBS) || exit 1; \
 	done
 	signoff run signoff/imtide_full.toml
 	$(MAKE) full-report

@@ -11,7 +11,8 @@ Rows 46 to 50 come from building the driver cells' Liberty, rows 51 and
 52 from running it on the whole library, and rows 53 to 56 from holding the
 written Liberty to second ngspice decks and from a probe of the characterise
 command. Rows 57 and 58 come from a run of ``make run`` as a new user would
-make it and from a second random draw of lengths.
+make it and from a second random draw of lengths, and rows 59 to 63 from
+building the table-driven driver model.
 
 A part that is not built yet is marked so, and its case stands on
 ``signoff/pending`` until the part lands with its covering test.
@@ -213,11 +214,12 @@ A part that is not built yet is marked so, and its case stands on
        ``forms-paper-0-tt``, ``-ss`` and ``-ff``). Against a linear ladder
        the paper's form alone is 6.5 % low and 7.3 % late on 1000 um of M4.
      - serious
-     - A fifth fitted term scales the Pade peak time, which meets 9 of the 12
-       arcs (runs ``forms-paper-1-*``). A delayed form that matches the
-       fourth moment follows a linear ladder within 1 % but meets fewer arcs
-       with cells. The form was chosen after the unseen results were seen.
-       Arcs that miss are listed with their errors and not judged.
+     - The bench no longer fits anything. Each aggressor is its own
+       ``dc_current`` tables with their Miller capacitances, each victim the
+       holding resistance of its own output stage, and the far end takes the
+       delayed form, which follows a linear ladder within 1 %. The fitted
+       Thevenin terms stay only as a comparison column of
+       ``reports/noise_forms.md``.
      - ``reports/noise_forms.md``; ``Linear.PadePeakAgainstNgspice``;
        ``noise_peak_time`` row
    * - 19
@@ -296,24 +298,24 @@ A part that is not built yet is marked so, and its case stands on
        judged, so a study of INVx1_R on 300 um of M9 at tt gave model figures
        that no bench had judged.
      - serious
-     - The driver models record the layers and the length span they were
-       judged on, and the study gives no model figure outside it and says so
-       (rows 33 and 43). Judging the other layers in ``make full`` is not
-       built yet and stands on the pending list.
-     - the ``layers`` and ``length_um`` fields of the driver models; the study
-       report (run ``review-m9-issue19``, which gives no model figure beside
-       ngspice's 160.96 mV at 84.0 ps rising and 218.73 mV at 92.0 ps
-       falling)
+     - Nothing is fitted to a wire, so no length or layer is a training
+       one. The CI bench judges M2, M4, M7 and M9 at 250, 1000 and 2400 um
+       (M2 to 1000 um), and ``make full`` every layer M2 to M9 at six
+       lengths, whose run is not made yet and stands on the pending list
+       (``sow:release1:full_layers``).
+     - ``noise_judged_arcs`` row; runs ``issue20-noise-tt``, ``-ss`` and
+       ``-ff``
    * - 26
      - Second review of the changed design. Pairs of two drivers, built from
        the fitted terms of both, miss by up to 35.3 mV (BUFx4 on INVx1, M7,
        600 um, tt) and 3.48 times the time bound, and were listed nowhere.
      - serious
-     - Every pair check that misses stands on the pending list with its
-       figure, and pairs count in the bench's worst figures like arcs (row
-       30), so a pair miss with no row fails the peak or time row. A listed
-       check that meets its bound is stale. The fitted terms are fit
-       parameters of one cell, not Thevenin terms that combine across cells.
+     - Each cell of a pair is its own characterisation data (row 18), and
+       the worst pair peak error of the CI sample is now 11.97 mV (runs
+       ``issue20-noise-*``). Every pair check that misses stands on the
+       pending list with its figure, pairs count in the bench's worst
+       figures like arcs (row 30), and a listed check that meets its bound
+       is stale.
      - ``noise_peak_error``, ``noise_peak_time``, ``noise_grown_rows`` and
        ``noise_stale_rows`` rows; ``Judge.UnlistedPairCounts``
    * - 27
@@ -389,20 +391,21 @@ A part that is not built yet is marked so, and its case stands on
        and unseen lengths together. ``imtide study --layer M4 --length 120``
        used fitted terms on a length that nothing judged.
      - moderate
-     - The span is that of the unseen lengths alone (150 to 2000 um in CI).
-     - ``NoiseSample.SpanIsTheUnseenLengths``; ``DriverModels.StudyReader``
-       (120 um gives no terms)
+     - The span was made that of the unseen lengths alone. Since nothing is
+       fitted now (row 18), the driver figures hold no span and every length
+       is unseen, and a sample that sets training lengths is refused.
+     - ``NoiseSample.FitSettingsAreRefused``
    * - 34
      - ``build/models/drivers_<corner>.json`` was rewritten by every bench
        run. A run of a one-driver sample shrank it from five drivers to one,
        and a later study applied terms of another form as "fitted".
      - serious
-     - The bench writes its models to its own run folder with the sample,
-       form, time scale, slew and stack that made them. The study reads its
-       own run ``study-models-<corner>``, or the run that ``--models`` names,
-       and refuses a file whose form, time scale, slew, stack or receiver
-       differ (row 57).
-     - ``DriverModels.StudyReader``; ``StudyModels.*``
+     - The bench writes its driver figures to its own run folder with the
+       characterisation run, sample, slew and stack that made them. The study
+       reads no bench file, only the characterisation run that
+       ``--characterisation`` names, and refuses one of another corner or
+       one that lacks its cells (row 57).
+     - ``NoiseRun.RefusesCharacterisationData``; ``StudyData.*``
    * - 35
      - The header check ignored unknown cards, and ``.param vdd=abc`` ended
        in "internal error: stod" (exit 3).
@@ -478,14 +481,14 @@ A part that is not built yet is marked so, and its case stands on
        judged, and it stopped with "FLOW_HOME is not set" in a shell without
        the kit variables.
      - serious
-     - The study builds the models it lacks with the bench's own runs in its
-       own run folder (row 57; cached decks are not run again). It never
-       answers from start terms, and an edge without a judged model gives no
-       model figure and exit status 1. The Makefile defaults ``FLOW_HOME``
-       and ``PDK_ROOT`` as ``.ci/run`` does, the command says what to export
-       when either is unset, and the glitch table goes to standard output as
-       well as the report.
-     - ``make run`` on a fresh clone (run ``make-run-issue19``, README);
+     - The study reads the characterisation data of its aggressor, victim
+       and receiver from the run that ``--characterisation`` names, which
+       ``make run`` makes first (row 57), so there are no models to lack. An
+       edge whose model or ngspice point fails gives exit status 1. The
+       Makefile defaults ``FLOW_HOME`` and ``PDK_ROOT`` as ``.ci/run`` does,
+       the command says what to export when either is unset, and the glitch
+       table goes to standard output as well as the report.
+     - ``StudyData.*``, ``StudyRun.FixtureNetSucceeds``;
        ``KitOpen.UnsetVariablesFail``
    * - 44
      - The stack file's capacitance was never compared with the platform.
@@ -504,19 +507,19 @@ A part that is not built yet is marked so, and its case stands on
      - ``WireStack.CapacitanceAgainstPlatform``; the
        ``tests:stack_capacitance`` rows
    * - 45
-     - Two random draws of unseen lengths (seeds 20261220 and 20261221,
-       log-uniform in 120 to 2400 um) found arcs that miss on lengths the
-       committed lists lack.
+     - Two random draws of lengths (seeds 20261220 and 20261221, log-uniform
+       in 120 to 2400 um) found checks that miss on lengths the committed
+       sample lacks. On the table-driven model the time error of a case
+       peaks between 250 and 1000 um on M4 and M7 (for INVx1 falling at tt,
+       2.03 times the bound on 636 um of M4 against 1.82 on the CI lengths).
      - moderate
      - None to the model in this change. Each draw is kept as a sample under
        ``tests/cases/draw/`` (``noise_draw_20261220.toml`` and
-       ``noise_draw_20261221.toml``) with its generator, and each miss stands
-       as a ``draw:noise:SEED:`` row with its figures. The key holds the seed
-       because seven rows of the second draw name the cell, corner and edge of
-       a row of the first. Such rows excuse nothing, and CI does not run the
-       draw.
-     - runs ``draw-20261220-issue19-tt``, ``-ss`` and ``-ff``, and
-       ``draw-20261221-tt``, ``-ss`` and ``-ff``
+       ``noise_draw_20261221.toml``) with its generator, and each miss
+       stands as a ``draw:noise:SEED:`` row with its figures, 71 in all.
+       Such rows excuse nothing, and CI does not run the draw.
+     - runs ``draw-20261220-issue20-tt``, ``-ss`` and ``-ff``, and
+       ``draw-20261221-issue20-tt``, ``-ss`` and ``-ff``
    * - 46
      - Arc decks with a largest step of a twentieth of the input ramp, up to
        10 ps, gave BUFx4 too long a fall slew at 160 ps and 0.72 fF. A slow
@@ -692,17 +695,12 @@ A part that is not built yet is marked so, and its case stands on
        ``tests/cases/noise_sample.toml``, so a second study with INVx2 stopped
        with "the sample of run ci-noise-tt does not hold INVx2_ASAP7_75t_R".
      - serious
-     - ``make run`` characterises the study's driver and receiver at tt into
-       ``build/lib-study/`` (run ``char-study-tt``) and passes ``-j $(JOBS)``
-       to every step. The study builds its models in its own run
-       ``study-models-<corner>``, adds a driver that the file lacks by running
-       the bench on the drivers it held and the new one, and never builds
-       under the run that ``--models`` names. The bench report says how the
-       study cut the sample, and the study report names the drivers, sample,
-       layers and lengths of the models it read. A second study with INVx2
-       answered after the first with BUFx4.
-     - ``StudyModels.*``; ``make run`` on a fresh clone of 755b79b in
-       6 min 44 s (run ``make-run-issue19``), then a study with INVx2 there
+     - ``make run`` characterises the study's aggressor, victim and
+       receiver at tt into ``build/lib-study/`` (run ``char-study-tt``) and
+       passes ``-j $(JOBS)`` to every step. The study takes no models, only
+       that run's data, and refuses a run of another corner or one that lacks
+       a cell, naming it.
+     - ``StudyData.CellTheDataLackFails``, ``StudyData.OtherCornerFails``
    * - 58
      - A second random draw (seed 20261221) found misses whose cell, corner
        and edge were those of rows of the first draw, so seven new rows would
@@ -715,3 +713,67 @@ A part that is not built yet is marked so, and its case stands on
      - ``Pending.RefusesBadRows`` (cases ``pending_twice_draw``,
        ``pending_twice_project`` and ``pending_draw_no_seed``); runs
        ``draw-20261221-tt``, ``-ss`` and ``-ff``
+   * - 59
+     - The victim's near-end glitch, which sets R_d, has no stable low-order
+       fit. Its cumulants put the delayed form's delay below zero on every
+       CI line (-4 ps on 250 um of M9 to -0.88 ns on 2400 um of M4), and the
+       plain and the [1/2] Pade forms have a pole in the right half plane on
+       most lines of 1000 um and longer.
+     - serious
+     - The near end takes no fit. The linear ladder itself is stepped by the
+       trapezoidal rule on the integration's own step, with the aggressor's
+       near end forced by the model's waveform, and R_d is read at the
+       extremum of that glitch. The far end keeps the delayed form, whose
+       unstable fits are counted.
+     - ``TableDriverFixture.PredictsOneInverterPoint``;
+       ``noise_unstable_fits`` and ``noise_model_failures`` rows
+   * - 60
+     - The model's peak time runs late against the transistor deck by a
+       median of 8.0 % on M2, 5.3 % on M4, 3.9 % on M7 and 2.8 % on M9 at tt,
+       while every peak lies within 12 mV. With the receivers at both far
+       ends replaced by their pin capacitance, the transistor deck of INVx1
+       on itself, rising, on 1000 um of M2 moves its window midpoint from
+       845.3 ps to 903.3 ps, where the model gives 912.7 ps and the same
+       table-driven driver into the full ladder in ngspice 911.5 ps. The
+       receiver's own Miller feedback pulls the flat top of the glitch down
+       early, which a millivolt window magnifies.
+     - serious
+     - None to the model in this change, whose receiver is its pin
+       capacitance. Each miss stands on the pending list with its figure, and
+       a row names one case in one layer class, so that the case stays judged
+       in the classes where it is met and the count of judged arcs counts an
+       arc once in each class.
+     - ``Judge.LayerClassRowsExcuseTheirClass``; ``reports/noise_forms.md``;
+       hand runs of the study deck (not kept)
+   * - 61
+     - The two-branch Foster load puts its direct capacitance (4.81 fF for
+       BUFx4 on 1000 um of M7) on the near end, which the ladder holds behind
+       its first 595 ohm segment, so the model's near end crosses 10 % and
+       50 % 2.2 and 2.0 ps late against the same driver into the full ladder.
+     - moderate
+     - None, because the load is the design's. The near-end test stands as a
+       listed miss with its figures, and the same driver into the Foster load
+       in ngspice meets the integration within 0.2 fs.
+     - ``Behavioural.NearEndOfTheBufferAgainstTheLadder`` (row
+       ``tests:near_end:``), ``Behavioural.DriverIntoItsFosterLoad``
+   * - 62
+     - The ``dc_current`` tables step their output axis by a tenth of VDD, so
+       R_d is the chord of the first interval for any glitch under 70 mV at
+       tt, and the secant settles in two steps there. At 0.1 V the table's
+       R_d is 2.3 % above the cell's own V / I held low and 2.0 % above it
+       held high.
+     - minor
+     - None in this change. A finer output axis near the rails belongs to
+       the characterisation.
+     - ``Behavioural.HoldingResistanceAgainstTheCell``
+   * - 63
+     - ngspice writes six digits of a vector into a ``meas`` line through
+       ``$&``, a level error of 3e-7 V on the window's edge, and XOR2x1 on
+       INVx2 at ff on 1000 um of M2 stopped with "Timestep too small" at
+       2e-14 s from the first step that a print step equal to the largest
+       step gave.
+     - moderate
+     - The window's level is taken from ``vecmax`` or ``vecmin`` at full
+       precision and its edges are the crossings of the excess over it, and
+       every coupled-ladder point prints at a tenth of its largest step.
+     - ``NoiseWindow.*``; run ``issue20-noise-ff`` (no failed point)

@@ -334,8 +334,6 @@ std::string sample_estimate(const Setting& setting, const kit::Corner& corner, c
     const double step = sample.input_slew / 20;
     const wire::Stack stack = wire::read_stack(sample.stack, setting.kit);
     const double temperature = wire_temperature(corner, std::nullopt).value;
-    std::vector<double> lengths = sample.training;
-    lengths.insert(lengths.end(), sample.unseen.begin(), sample.unseen.end());
 
     std::string md = fmt::format("\n## Estimate for the noise sample at {}\n\n", corner.name);
     md += fmt::format("Ladder points of {} at {}, both edges, with the stop time and step rule of the noise bench. "
@@ -350,13 +348,15 @@ std::string sample_estimate(const Setting& setting, const kit::Corner& corner, c
     for (const std::string& driver : sample.drivers) {
         const CellUse& use = uses.at(driver);
         const double far_capacitance = figures_of(figures, sample.receiver_kind + "_ASAP7_75t_" + use.cell.flavour).pin_capacitance;
-        for (const std::string& layer : sample.layers) {
+        for (const NoiseLine& sampled : sample.lines) {
+            if (!sampled.drivers) continue;
+            const std::string& layer = sampled.layer;
             int count = 0;
             double time_points = 0, longest = 0;
             for (Edge edge : {Edge::rise, Edge::fall}) {
                 const StartRuns& runs = figures_of(figures, driver).runs(edge);
                 const double wire_edge = line_edge(sample.input_slew, runs);
-                for (double length : lengths) {
+                for (double length : sampled.lengths) {
                     const wire::SegmentList line = wire::cold_segments(stack, layer, length, wire_edge, temperature);
                     const double stop = bounded_case(fmt::format("{}_L{:g}", layer, length * 1e6), line, runs, vdd,
                                                      far_capacitance, sample.input_slew, kInputStart, wire_edge).stop_time;

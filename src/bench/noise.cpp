@@ -3,25 +3,33 @@
 
 #include <algorithm>
 #include <cerrno>
+#include <chrono>
 #include <cmath>
 #include <cstdlib>
+#include <exception>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <map>
 #include <set>
 #include <sstream>
+#include <thread>
+#include <tuple>
 
 #include <fmt/format.h>
 #include <nlohmann/json.hpp>
 #include <toml++/toml.hpp>
 
+#include "char/library.h"
 #include "common/error.h"
+#include "model/table_driver.h"
 
 namespace fs = std::filesystem;
 
 namespace imtide::bench {
 
+using characterization::CellData;
+using characterization::CornerData;
 using deck::CellUse;
 using deck::Edge;
 using deck::NoiseCase;
@@ -32,26 +40,20 @@ using deck::edge_name;
 using deck::fresh_report_folder;
 using deck::ladder_text;
 using deck::noise_deck;
-using deck::number;
 using deck::runner_init;
 using deck::use_cell;
 using deck::wire_temperature;
 using model::Characterization;
-using model::DriverTerms;
-using model::FitResult;
+using model::HoldingStage;
 using model::NoiseBounds;
-using model::Observation;
 using model::PointError;
-using model::Prediction;
 using model::StartRuns;
+using model::TableCase;
+using model::TableDriver;
+using model::TablePrediction;
 using model::characterize;
-using model::fit_terms;
 using model::line_edge;
-using model::pade_form;
-using model::pade_form_name;
 using model::point_error;
-using model::predict;
-using model::start_terms;
 
 deck::NoiseCase bounded_case(const std::string& tag, const wire::SegmentList& line, const model::StartRuns& runs, double vdd,
                             double far_capacitance, double input_slew, double input_start, double edge) {
@@ -80,18 +82,6 @@ std::string resolve(const std::string& root, const std::string& path) {
     return fs::path(path).is_absolute() ? path : (fs::path(root) / path).string();
 }
 
-std::vector<double> lengths_um(const toml::table& table, const std::string& key, const std::string& file) {
-    const toml::array* list = table[key].as_array();
-    if (!list || list->empty()) throw Error(fmt::format("{}: {} must be a list of lengths in um", file, key));
-    std::vector<double> values;
-    for (const toml::node& item : *list) {
-        std::optional<double> value = item.value<double>();
-        if (!value || !(*value > 0)) throw Error(fmt::format("{}: {} holds a value that is not a positive length", file, key));
-        values.push_back(*value * 1e-6);
-    }
-    return values;
-}
-
 template <typename T>
 T required(const toml::table& table, const std::string& key, const std::string& file) {
     std::optional<T> value = table[key].value<T>();
@@ -99,21 +89,24 @@ T required(const toml::table& table, const std::string& key, const std::string& 
     return *value;
 }
 
-std::vector<std::string> strings(const toml::table& table, const std::string& key, const std::string& file) {
-    const toml::array* list = table[key].as_array();
-    if (!list || list->empty()) throw Error(fmt::format("{}: {} must be a list of names", file, key));
+std::vector<std::string> names(const toml::table& table, const std::string& key, const std::string& file) {
     std::vector<std::string> values;
+    if (!table.contains(key)) return values;
+    const toml::array* list = table[key].as_array();
+    if (!list) throw Error(fmt::format("{}: {} must be a list of cell names", file, key));
     for (const toml::node& item : *list) {
         std::optional<std::string> value = item.value<std::string>();
-        if (!value) throw Error(fmt::format("{}: {} holds a value that is not a name", file, key));
+        if (!value) throw Error(fmt::format("{}: {} holds a value that is not a cell name", file, key));
+        if (std::find(values.begin(), values.end(), *value) != values.end())
+            throw Error(fmt::format("{}: {} lists {} twice", file, key, *value));
         values.push_back(*value);
     }
     return values;
 }
 
-void only_keys(const toml::table& table, const std::set<std::string>& keys, const std::string& file) {
+void only_keys(const toml::table& table, const std::set<std::string>& keys, const std::string& file, const std::string& where) {
     for (const auto& [key, value] : table)
-        if (!keys.count(std::string(key.str()))) throw Error(fmt::format("{}: unknown key {}", file, key.str()));
+        if (!keys.count(std::string(key.str()))) throw Error(fmt::format("{}: unknown key {}{}", file, key.str(), where));
 }
 
 toml::table parse(const std::string& path) {
@@ -125,63 +118,135 @@ toml::table parse(const std::string& path) {
     }
 }
 
+// Flavour of a kit cell name: the part after its last underscore
+std::string flavour_of(const std::string& cell) {
+    const size_t at = cell.rfind('_');
+    return at == std::string::npos ? "" : cell.substr(at + 1);
+}
+
+NoiseLine read_line(const toml::node& node, const std::string& file) {
+    const toml::table* table = node.as_table();
+    if (!table) throw Error(fmt::format("{}: lines must be tables of layer and lengths_um", file));
+    only_keys(*table, {"layer", "lengths_um", "cases"}, file, " in lines");
+
+    NoiseLine line;
+    line.layer = required<std::string>(*table, "layer", file);
+    const toml::array* lengths = (*table)["lengths_um"].as_array();
+    if (!lengths || lengths->empty())
+        throw Error(fmt::format("{}: lines: layer {} needs lengths_um, a list of lengths in um", file, line.layer));
+    for (const toml::node& item : *lengths) {
+        std::optional<double> value = item.value<double>();
+        if (!value || !(*value > 0))
+            throw Error(fmt::format("{}: lines: lengths_um of {} holds a value that is not a positive length", file, line.layer));
+        const double length = *value * 1e-6;
+        if (std::find(line.lengths.begin(), line.lengths.end(), length) != line.lengths.end())
+            throw Error(fmt::format("{}: lines: lengths_um of {} lists {:g} um twice", file, line.layer, *value));
+        line.lengths.push_back(length);
+    }
+
+    // Limit a line to one kind of case when it says so
+    if (table->contains("cases")) {
+        const std::string cases = required<std::string>(*table, "cases", file);
+        if (cases != "drivers" && cases != "pairs")
+            throw Error(fmt::format("{}: lines: cases of {} is '{}', not drivers or pairs", file, line.layer, cases));
+        line.drivers = cases == "drivers";
+        line.pairs = cases == "pairs";
+    }
+    return line;
+}
+
 }  // namespace
 
 NoiseSample read_noise_sample(const std::string& path, const std::string& root) {
     const std::string file = resolve(root, path);
     toml::table table = parse(file);
+
+    // Refuse the settings of a fitted model
     if (table.contains("bounds"))
         throw Error(fmt::format("{}: [bounds] may not be set, because the bounds are the specification's ({:g} mV, {:g} % or "
                                 "{:g} ps, whichever is larger)",
                                 path, NoiseBounds::peak * 1e3, NoiseBounds::time_fraction * 100, NoiseBounds::time_floor * 1e12));
-    only_keys(table, {"lengths", "stack", "drivers", "pairs", "receiver", "layers", "input_slew_ps", "pade", "time_scale"}, path);
+    const std::map<std::string, std::string> gone{
+        {"training_um", "nothing is fitted, so every length is judged"},
+        {"lengths", "the lengths of each layer are listed under [[lines]]"},
+        {"pade", "the model uses the delayed Pade form alone"},
+        {"time_scale", "nothing is fitted, so there is no time scale"},
+    };
+    for (const auto& [key, reason] : gone)
+        if (table.contains(key)) throw Error(fmt::format("{}: {} may not be set, because {}", path, key, reason));
+    only_keys(table, {"stack", "drivers", "pairs", "receiver", "input_slew_ps", "lines"}, path, "");
 
     NoiseSample sample;
     sample.source = path;
-    sample.drivers = strings(table, "drivers", path);
+    sample.stack = resolve(root, required<std::string>(table, "stack", path));
+    sample.drivers = names(table, "drivers", path);
 
-    // Pairs of two drivers, both of them in the drivers list
-    if (const toml::node_view pairs = table["pairs"]; pairs) {
-        const toml::array* list = pairs.as_array();
-        if (!list) throw Error(fmt::format("{}: pairs must be a list of [aggressor, victim] driver names", path));
+    // Read ordered pairs of two cells of one flavour
+    if (table.contains("pairs")) {
+        const toml::array* list = table["pairs"].as_array();
+        if (!list) throw Error(fmt::format("{}: pairs must be a list of [aggressor, victim] cell names", path));
         for (const toml::node& item : *list) {
             const toml::array* pair = item.as_array();
             if (!pair || pair->size() != 2 || !(*pair)[0].value<std::string>() || !(*pair)[1].value<std::string>())
-                throw Error(fmt::format("{}: each pair must be [aggressor, victim] driver names", path));
-            std::pair<std::string, std::string> names{*(*pair)[0].value<std::string>(), *(*pair)[1].value<std::string>()};
-            for (const std::string& name : {names.first, names.second})
-                if (std::find(sample.drivers.begin(), sample.drivers.end(), name) == sample.drivers.end())
-                    throw Error(fmt::format("{}: pair driver {} is not in drivers", path, name));
-            if (names.first == names.second) throw Error(fmt::format("{}: pair {} drives itself", path, names.first));
-            sample.pairs.push_back(names);
+                throw Error(fmt::format("{}: pairs: each pair must be [aggressor, victim] cell names", path));
+            const std::pair<std::string, std::string> cells{*(*pair)[0].value<std::string>(), *(*pair)[1].value<std::string>()};
+            if (cells.first == cells.second)
+                throw Error(fmt::format("{}: pairs: [{}, {}] is a cell against itself; list it under drivers", path, cells.first,
+                                        cells.second));
+            if (flavour_of(cells.first) != flavour_of(cells.second))
+                throw Error(fmt::format("{}: pairs: [{}, {}] mixes the flavours {} and {}", path, cells.first, cells.second,
+                                        flavour_of(cells.first), flavour_of(cells.second)));
+            if (std::find(sample.pairs.begin(), sample.pairs.end(), cells) != sample.pairs.end())
+                throw Error(fmt::format("{}: pairs: [{}, {}] is listed twice", path, cells.first, cells.second));
+            sample.pairs.push_back(cells);
         }
     }
+    if (sample.drivers.empty() && sample.pairs.empty()) throw Error(fmt::format("{}: drivers and pairs are both empty", path));
+
     sample.receiver_kind = required<std::string>(table, "receiver", path);
-    sample.layers = strings(table, "layers", path);
     sample.input_slew = required<double>(table, "input_slew_ps", path) * 1e-12;
     if (!(sample.input_slew > 0)) throw Error(fmt::format("{}: input_slew_ps must be positive", path));
-    sample.stack = resolve(root, required<std::string>(table, "stack", path));
-    sample.model.form = pade_form(required<std::string>(table, "pade", path));
-    sample.model.time_scale = required<bool>(table, "time_scale", path);
 
-    // Read the lengths and refuse a length that both lists hold
-    const std::string lengths_path = required<std::string>(table, "lengths", path);
-    toml::table lengths = parse(resolve(root, lengths_path));
-    only_keys(lengths, {"training_um", "unseen_um"}, lengths_path);
-    sample.training = lengths_um(lengths, "training_um", lengths_path);
-    sample.unseen = lengths_um(lengths, "unseen_um", lengths_path);
-    for (double length : sample.training)
-        if (std::find(sample.unseen.begin(), sample.unseen.end(), length) != sample.unseen.end())
-            throw Error(fmt::format("{}: {:g} um is both a training and an unseen length", lengths_path, length * 1e6));
+    // Read the lines and refuse a layer that two of them give to one kind of case
+    const toml::array* lines = table["lines"].as_array();
+    if (!lines || lines->empty()) throw Error(fmt::format("{}: lines must be a list of [[lines]] tables", path));
+    for (const toml::node& node : *lines) {
+        NoiseLine line = read_line(node, path);
+        for (const NoiseLine& other : sample.lines)
+            if (other.layer == line.layer && ((other.drivers && line.drivers) || (other.pairs && line.pairs)))
+                throw Error(fmt::format("{}: lines: layer {} is listed twice", path, line.layer));
+        sample.lines.push_back(line);
+    }
+
+    // Refuse a kind of case that no line serves
+    bool driver_lines = false, pair_lines = false;
+    for (const NoiseLine& line : sample.lines) {
+        driver_lines = driver_lines || line.drivers;
+        pair_lines = pair_lines || line.pairs;
+    }
+    if (!sample.drivers.empty() && !driver_lines) throw Error(fmt::format("{}: lines: no line serves the drivers", path));
+    if (!sample.pairs.empty() && !pair_lines) throw Error(fmt::format("{}: lines: no line serves the pairs", path));
     return sample;
 }
 
-std::pair<double, double> judged_span(const NoiseSample& sample) {
-    if (sample.unseen.empty()) throw Error(fmt::format("{}: no unseen lengths", sample.source));
-    return {*std::min_element(sample.unseen.begin(), sample.unseen.end()), *std::max_element(sample.unseen.begin(), sample.unseen.end())};
+std::string layer_class(const std::string& layer) {
+    static const std::map<std::string, std::string> classes{{"M2", "M2 and M3"}, {"M3", "M2 and M3"}, {"M4", "M4 and M5"},
+                                                            {"M5", "M4 and M5"}, {"M6", "M6 and M7"}, {"M7", "M6 and M7"},
+                                                            {"M8", "M8 and M9"}, {"M9", "M8 and M9"}};
+    const auto found = classes.find(layer);
+    return found == classes.end() ? layer : found->second;
 }
 
-std::string JudgedCase::name() const { return (pair() ? aggressor + "+" + victim : aggressor) + "/" + edge; }
+std::string layer_class_tag(const std::string& layer) {
+    std::string tag = layer_class(layer);
+    const size_t joint = tag.find(" and ");
+    if (joint != std::string::npos) tag.replace(joint, 5, "-");
+    return tag;
+}
+
+std::string JudgedCase::name() const {
+    return (pair() ? aggressor + "+" + victim : aggressor) + "/" + edge + (group.empty() ? "" : "/" + group);
+}
 
 NoiseVerdict judge_noise(const std::vector<JudgedCase>& cases, const std::map<std::string, NoiseExcuse>& excuses,
                          const std::string& corner) {
@@ -209,7 +274,7 @@ NoiseVerdict judge_noise(const std::vector<JudgedCase>& cases, const std::map<st
         for (NoiseCheck check : {NoiseCheck::peak, NoiseCheck::time}) {
             CheckVerdict& own = check == NoiseCheck::peak ? result.peak : result.time;
             Worst& total = check == NoiseCheck::peak ? verdict.peak_error : verdict.time_ratio;
-            own.key = noise_excuse_key(check, item.aggressor, item.victim, corner, item.edge);
+            own.key = noise_excuse_key(check, item.aggressor, item.victim, corner, item.edge, item.group);
             const auto found = excuses.find(own.key);
             if (found == excuses.end()) {
                 if (own.worst.seen) total.take(own.worst.value, result.name + " " + own.worst.where);
@@ -227,6 +292,44 @@ NoiseVerdict judge_noise(const std::vector<JudgedCase>& cases, const std::map<st
     return verdict;
 }
 
+std::vector<NoiseSummary> summarise_noise(const std::vector<JudgedCase>& cases) {
+    // Order the rows by kind, then by the stack's classes, then by name
+    const std::vector<std::string> order{"M2 and M3", "M4 and M5", "M6 and M7", "M8 and M9"};
+    auto rank = [&](const std::string& name) {
+        return static_cast<int>(std::find(order.begin(), order.end(), name) - order.begin());
+    };
+    using Key = std::tuple<int, int, std::string>;
+    std::map<Key, NoiseSummary> rows;
+
+    for (const JudgedCase& item : cases) {
+        std::map<Key, bool> met_in_class;
+        for (const JudgedPoint& point : item.points) {
+            const std::string name = layer_class(point.layer);
+            const Key key{item.pair() ? 1 : 0, rank(name), name};
+            NoiseSummary& row = rows[key];
+            row.kind = item.pair() ? "mixed" : "same cell";
+            row.layer_class = name;
+            ++row.points;
+            const bool met = point.has_value && point.error.peak_met() && point.error.time_met();
+            row.points_met += met;
+            if (point.has_value) {
+                row.peak_error.take(std::fabs(point.error.peak) * 1e3, item.name() + " " + point.where);
+                row.time_ratio.take(std::fabs(point.error.time_ratio), item.name() + " " + point.where);
+            }
+            const auto [entry, first] = met_in_class.emplace(key, met);
+            if (!first) entry->second = entry->second && met;
+        }
+        for (const auto& [key, met] : met_in_class) {
+            ++rows[key].cases;
+            rows[key].cases_met += met;
+        }
+    }
+
+    std::vector<NoiseSummary> summary;
+    for (const auto& [key, row] : rows) summary.push_back(row);
+    return summary;
+}
+
 namespace {
 
 std::string optional_figure(const std::optional<double>& value, double scale, int digits) {
@@ -236,17 +339,19 @@ std::string optional_figure(const std::optional<double>& value, double scale, in
 }  // namespace
 
 std::string noise_csv_header() {
-    return "driver,holder,edge,layer,length_um,set,segments,spice_peak_mv,spice_time_ps,model_peak_mv,model_time_ps,"
-           "peak_error_mv,time_ratio,status\n";
+    return "aggressor,victim,edge,layer,length_um,segments,spice_peak_mv,spice_time_ps,spice_sample_time_ps,model_peak_mv,"
+           "model_time_ps,model_sample_time_ps,holding_resistance_ohm,holding_steps,peak_error_mv,time_ratio,status\n";
 }
 
 std::string noise_csv_row(const NoiseRow& row) {
     std::string status = row.status;
     std::replace(status.begin(), status.end(), '"', '\'');
-    return fmt::format("{},{},{},{},{:g},{},{},{},{},{},{},{},{},\"{}\"\n", row.driver, row.holder, row.edge, row.layer,
-                       row.length * 1e6, row.set, row.segments, optional_figure(row.spice_peak, 1e3, 4),
-                       optional_figure(row.spice_time, 1e12, 3), optional_figure(row.model_peak, 1e3, 4),
-                       optional_figure(row.model_time, 1e12, 3), optional_figure(row.peak_error, 1e3, 4),
+    return fmt::format("{},{},{},{},{:g},{},{},{},{},{},{},{},{},{},{},{},\"{}\"\n", row.aggressor, row.victim, row.edge, row.layer,
+                       row.length * 1e6, row.segments, optional_figure(row.spice_peak, 1e3, 4),
+                       optional_figure(row.spice_time, 1e12, 3), optional_figure(row.spice_sample_time, 1e12, 3),
+                       optional_figure(row.model_peak, 1e3, 4), optional_figure(row.model_time, 1e12, 3),
+                       optional_figure(row.model_sample_time, 1e12, 3), optional_figure(row.holding_resistance, 1, 2),
+                       row.holding_steps ? std::to_string(*row.holding_steps) : "", optional_figure(row.peak_error, 1e3, 4),
                        optional_figure(row.time_ratio, 1, 4), status);
 }
 
@@ -318,49 +423,82 @@ void check_header(const std::string& path, const kit::Corner& corner) {
     if (!supply) throw Error(fmt::format("{}: .param vdd is missing", path));
 }
 
+LadderFigures ladder_figures(const spice::Result& result, const std::string& deck, double rail, double stop_time,
+                             double max_step) {
+    LadderFigures figures;
+    if (!result.ok) {
+        figures.failure = result.failure;
+        return figures;
+    }
+    std::map<std::string, double> values;
+    for (const char* name : {"tin", "vpeak", "tpeak", "twin_start", "twin_end"}) {
+        const auto found = result.measures.find(name);
+        if (found == result.measures.end() || !std::isfinite(found->second)) {
+            figures.failure = fmt::format("deck {}, point {}: measure {} is missing", deck, result.tag, name);
+            return figures;
+        }
+        values[name] = found->second;
+    }
+
+    // Fail a peak or a window that reaches the stop time, and a window that does not hold the peak
+    const double end = stop_time - 2 * max_step;
+    if (values["tpeak"] >= end) {
+        figures.failure = fmt::format("deck {}, point {}: noise peak at the stop time {:g} s", deck, result.tag, stop_time);
+        return figures;
+    }
+    if (values["twin_end"] >= end) {
+        figures.failure = fmt::format("deck {}, point {}: the 1 mV window around the peak is still open at the stop time {:g} s",
+                                      deck, result.tag, stop_time);
+        return figures;
+    }
+    if (!(values["twin_start"] <= values["tpeak"] && values["tpeak"] <= values["twin_end"])) {
+        figures.failure = fmt::format("deck {}, point {}: window {:g} to {:g} s does not hold the peak at {:g} s", deck,
+                                      result.tag, values["twin_start"], values["twin_end"], values["tpeak"]);
+        return figures;
+    }
+    figures.ok = true;
+    figures.peak = std::fabs(values["vpeak"] - rail);
+    figures.time = 0.5 * (values["twin_start"] + values["twin_end"]) - values["tin"];
+    figures.sample_time = values["tpeak"] - values["tin"];
+    return figures;
+}
+
 namespace {
 
 std::string length_tag(const std::string& layer, double length) { return fmt::format("{}_L{:g}", layer, length * 1e6); }
 
-struct Point {
-    std::string layer;
-    double length = 0;
-    bool training = false;
-    wire::SegmentList line;
-    double stop_time = 0, max_step = 0;
+struct Point : LadderPoint {
     bool ran = false;
     std::string failure;
-    double peak = 0, time = 0;    // ngspice
-    Prediction model;             // fitted terms
+    double peak = 0, time = 0, sample_time = 0;   // ngspice, times from the input's 50 % crossing
+    TablePrediction model;
     PointError error;
-    std::string where() const { return fmt::format("{} {:g} um", layer, length * 1e6); }
+    bool has_value() const { return ran && model.ok; }
 };
 
-// One arc of a driver (its own pair), or a pair of two drivers on unseen lengths
-struct Case {
-    std::string driver;     // aggressor driver
-    std::string holder;     // victim driver
-    Edge edge = Edge::rise;
-    CellUse use, holder_use, receiver;
-    double far_capacitance = 0;
-    StartRuns runs;
-    DriverTerms start;
-    FitResult fit;
-    bool fitted = false;
-    std::string fit_failure;
+// Aggressor driver of one arc and edge, with its input shift, or why it has none
+struct DriverEntry {
+    TableDriver driver;
+    double shift = 0;
+    std::string failure;
+};
+struct HoldingEntry {
+    HoldingStage stage;
+    std::string failure;
+};
+
+// One edge of a same-cell arc or of a pair of two cells
+struct Case : LadderCase {
+    double far_capacitance = 0;        // receiver pin from the characterisation data
+    const DriverEntry* driver = nullptr;
+    const HoldingEntry* holding = nullptr;
     std::vector<Point> points;
-    bool pair() const { return driver != holder; }
-    std::string arc() const { return driver + "/" + edge_name(edge); }
-    std::string name() const { return pair() ? driver + "+" + holder + "/" + edge_name(edge) : arc(); }
+    std::string model_failure() const {
+        if (!driver->failure.empty()) return "driver: " + driver->failure;
+        if (!holding->failure.empty()) return "holding stage: " + holding->failure;
+        return "";
+    }
 };
-
-std::string fmt_ps(double seconds) { return fmt::format("{:.2f}", seconds * 1e12); }
-
-std::string join_um(const std::vector<double>& lengths) {
-    std::string text;
-    for (double length : lengths) text += (text.empty() ? "" : ", ") + fmt::format("{:g}", length * 1e6);
-    return text;
-}
 
 std::string side_state(const CellUse& use) {
     std::string text = use.input;
@@ -368,10 +506,16 @@ std::string side_state(const CellUse& use) {
     return text;
 }
 
-std::vector<double> in_um(const std::vector<double>& lengths) {
-    std::vector<double> values;
-    for (double length : lengths) values.push_back(length * 1e6);
-    return values;
+const CellData* find_cell(const CornerData& data, const std::string& name) {
+    for (const CellData& cell : data.cells)
+        if (cell.name == name) return &cell;
+    return nullptr;
+}
+
+std::string status_of(const Point& point) {
+    if (!point.ran) return "failed: " + point.failure;
+    if (!point.model.ok) return (point.model.unstable ? "unstable fit: " : "model failed: ") + point.model.reason;
+    return "ok";
 }
 
 // Row that would list a missed check, its figure rounded up so that the run
@@ -380,7 +524,7 @@ std::string suggested_row(const CheckVerdict& check, bool peak, const Case& item
     const double figure = peak ? std::ceil(check.worst.value * 10) / 10 : std::ceil(check.worst.value * 100) / 100;
     std::string figures;
     for (const Point& point : item.points)
-        if (!point.training && point.where() == check.worst.where)
+        if (point.where() == check.worst.where)
             figures = peak ? fmt::format(" (model {:.1f} mV, ngspice {:.1f} mV)", point.model.peak * 1e3, point.peak * 1e3)
                            : fmt::format(" (model {:.1f} ps, ngspice {:.1f} ps)", point.model.time * 1e12, point.time * 1e12);
     return fmt::format("{}   up to {:.{}f} {} on {}{}; run {}", check.key, figure, peak ? 1 : 2, peak ? "mV" : "times its bound",
@@ -396,7 +540,132 @@ std::string check_text(const CheckVerdict& check, bool peak) {
                        check.grown ? ", past its row" : "");
 }
 
+std::string worst_text(const Worst& worst, const std::string& unit, int digits) {
+    return worst.seen ? fmt::format("{:.{}f}{} ({})", worst.value, digits, unit, worst.where) : "no value";
+}
+
+// Predict every point on its own thread share; each point is written by
+// exactly one thread, and an imtide error stops that point alone
+void predict_points(std::vector<Case>& cases, double input_slew, double vdd, int jobs) {
+    std::vector<std::pair<size_t, size_t>> tasks;
+    for (size_t c = 0; c < cases.size(); ++c)
+        for (size_t p = 0; p < cases[c].points.size(); ++p) tasks.emplace_back(c, p);
+    const int threads = std::max(1, std::min(jobs, static_cast<int>(tasks.size())));
+
+    auto predict = [&](size_t c, size_t p) {
+        Case& item = cases[c];
+        Point& point = item.points[p];
+        const std::string failure = item.model_failure();
+        if (!failure.empty()) {
+            point.model.reason = failure;
+            return;
+        }
+        try {
+            point.model = model::predict_table(point.line, TableCase{&item.driver->driver, &item.holding->stage,
+                                                                     item.far_capacitance, input_slew, vdd});
+        } catch (const Error& error) {
+            point.model = TablePrediction{};
+            point.model.reason = error.what();
+        }
+    };
+
+    std::vector<std::exception_ptr> errors(threads);
+    std::vector<std::thread> pool;
+    for (int t = 0; t < threads; ++t)
+        pool.emplace_back([&, t] {
+            try {
+                for (size_t i = t; i < tasks.size(); i += threads) predict(tasks[i].first, tasks[i].second);
+            } catch (...) {
+                errors[t] = std::current_exception();
+            }
+        });
+    for (std::thread& thread : pool) thread.join();
+    for (const std::exception_ptr& error : errors)
+        if (error) std::rethrow_exception(error);
+}
+
+std::string femto(double farad) { return fmt::format("{:.3f}", farad * 1e15); }
+std::string pico(double seconds) { return fmt::format("{:.2f}", seconds * 1e12); }
+
 }  // namespace
+
+std::string LadderPoint::where() const { return fmt::format("{} {:g} um", layer, length * 1e6); }
+
+std::string LadderCase::name() const { return (pair() ? aggressor + "+" + victim : aggressor) + "/" + edge_name(edge); }
+
+std::vector<LadderCase> ladder_cases(const Setting& setting, const NoiseSample& sample, std::map<std::string, CellUse>& uses) {
+    auto cell_use = [&](const std::string& name) -> const CellUse& {
+        auto found = uses.find(name);
+        if (found == uses.end()) found = uses.emplace(name, use_cell(setting, name)).first;
+        return found->second;
+    };
+    std::vector<std::pair<std::string, std::string>> couples;
+    for (const std::string& driver : sample.drivers) couples.emplace_back(driver, driver);
+    for (const auto& pair : sample.pairs) couples.push_back(pair);
+
+    std::vector<LadderCase> cases;
+    for (const auto& [aggressor, victim] : couples) {
+        const CellUse& use = cell_use(aggressor);
+        const CellUse& victim_use = cell_use(victim);
+        if (victim_use.cell.flavour != use.cell.flavour)
+            throw Error(fmt::format("{}: pair {} and {} mixes flavours", sample.source, aggressor, victim));
+        const CellUse& receiver = cell_use(sample.receiver_kind + "_ASAP7_75t_" + use.cell.flavour);
+        for (Edge edge : {Edge::rise, Edge::fall}) {
+            LadderCase item;
+            item.aggressor = aggressor;
+            item.victim = victim;
+            item.edge = edge;
+            item.use = use;
+            item.victim_use = victim_use;
+            item.receiver = receiver;
+            cases.push_back(item);
+        }
+    }
+    return cases;
+}
+
+std::vector<LadderPoint> ladder_points(const NoiseSample& sample, const wire::Stack& stack, bool pair, const StartRuns& runs,
+                                       double receiver_capacitance, double vdd, double temperature) {
+    std::vector<LadderPoint> points;
+    const double edge = line_edge(sample.input_slew, runs);
+    for (const NoiseLine& line : sample.lines) {
+        if (pair ? !line.pairs : !line.drivers) continue;
+        for (double length : line.lengths) {
+            LadderPoint point;
+            point.layer = line.layer;
+            point.length = length;
+            point.line = wire::cold_segments(stack, line.layer, length, edge, temperature);
+            const NoiseCase bounded = bounded_case(length_tag(line.layer, length), point.line, runs, vdd, receiver_capacitance,
+                                                   sample.input_slew, kLadderInputStart, edge);
+            point.max_step = bounded.max_step;
+            point.stop_time = bounded.stop_time;
+            points.push_back(point);
+        }
+    }
+    return points;
+}
+
+std::string ladder_group(const LadderCase& item, const LadderPoint& point) {
+    return fmt::format("{} {} {} {}", item.aggressor, item.victim, edge_name(item.edge), ladder_text(point.line).topology);
+}
+
+spice::Deck ladder_deck(const Setting& setting, const kit::Corner& corner, double input_slew, const LadderCase& item,
+                        const std::vector<const LadderPoint*>& points) {
+    if (points.empty()) throw Error(fmt::format("noise: no point for the deck of {}", item.name()));
+    NoiseDeckSpec spec;
+    spec.corner = corner;
+    spec.driver = item.use;
+    if (item.pair()) spec.victim = item.victim_use;
+    spec.receiver = item.receiver;
+    spec.edge = item.edge;
+    spec.input_slew = input_slew;
+    spec.input_start = kLadderInputStart;
+    spec.title = fmt::format("noise_{}{}_{}_{}_n{}", item.aggressor, item.pair() ? "_on_" + item.victim : "", corner.name,
+                             edge_name(item.edge), points.front()->line.segments.size());
+    for (const LadderPoint* point : points)
+        spec.cases.push_back({length_tag(point->layer, point->length), point->line, point->stop_time, point->max_step});
+    return noise_deck(setting, spec);
+}
 
 NoiseRun run_noise(const Setting& setting, const NoiseSample& sample, const NoiseOptions& options) {
     const kit::Corner corner = setting.kit.corner(options.corner);
@@ -407,9 +676,72 @@ NoiseRun run_noise(const Setting& setting, const NoiseSample& sample, const Nois
     const wire::Stack stack = wire::read_stack(sample.stack, setting.kit);
     const std::map<std::string, NoiseExcuse> excuses = noise_excuses(read_pending(options.pending));
 
+    // Read the characterisation data of the corner
+    if (options.characterisation.empty()) throw Error("noise: no characterisation run given");
+    if (options.characterisation == options.run)
+        throw Error(fmt::format("noise: the run and its characterisation run are both {}", options.run));
+    const std::string data_path =
+        fmt::format("{}/characterisation_{}.json", deck::report_folder(setting, options.characterisation), corner.name);
+    const CornerData data = characterization::read_corner_data(data_path);
+    if (data.corner != corner.name)
+        throw Error(fmt::format("{}: characterisation data of corner {}, the bench runs {}", data_path, data.corner, corner.name));
+    std::cerr << fmt::format("noise: characterisation data of run {} from {}\n", data.run, data_path);
+
+    // Resolve the cells of every case and its receiver
+    std::map<std::string, CellUse> uses;
+    std::vector<Case> cases;
+    for (const LadderCase& ladder : ladder_cases(setting, sample, uses)) {
+        for (const std::string& name : {ladder.aggressor, ladder.victim, ladder.receiver.cell.name})
+            if (!find_cell(data, name))
+                throw Error(fmt::format("{}: characterisation run {} holds no cell {}, which sample {} needs", data_path,
+                                        options.characterisation, name, sample.source));
+        Case item;
+        static_cast<LadderCase&>(item) = ladder;
+        cases.push_back(item);
+    }
+
     NoiseRun run;
     run.folder = fresh_report_folder(setting, options.run);
-    run.models = fmt::format("{}/drivers_{}.json", run.folder, corner.name);
+    run.drivers = fmt::format("{}/drivers_{}.json", run.folder, corner.name);
+
+    // Build each aggressor driver, holding stage and receiver load once
+    std::map<std::string, DriverEntry> drivers;
+    std::map<std::string, HoldingEntry> holdings;
+    for (Case& item : cases) {
+        const bool rise = item.edge == Edge::rise;
+        const std::string driver_key = item.aggressor + "/" + edge_name(item.edge);
+        if (!drivers.count(driver_key)) {
+            DriverEntry entry;
+            try {
+                entry.driver = model::table_driver(data, item.aggressor, item.use.input, item.use.side, rise, sample.input_slew, vdd);
+                entry.shift = model::input_shift(entry.driver, sample.input_slew, vdd);
+            } catch (const Error& error) {
+                entry.failure = error.what();
+                std::cerr << fmt::format("noise: no driver for {}: {}\n", driver_key, entry.failure);
+            }
+            drivers.emplace(driver_key, entry);
+        }
+        item.driver = &drivers.at(driver_key);
+
+        const std::string holding_key = item.victim + (rise ? "/low" : "/high");
+        if (!holdings.count(holding_key)) {
+            HoldingEntry entry;
+            try {
+                entry.stage = model::holding_stage(data, item.victim, item.victim_use.input, item.victim_use.side, !rise, vdd);
+            } catch (const Error& error) {
+                entry.failure = error.what();
+                std::cerr << fmt::format("noise: no holding stage for {}: {}\n", holding_key, entry.failure);
+            }
+            holdings.emplace(holding_key, entry);
+        }
+        item.holding = &holdings.at(holding_key);
+
+        const CellData& receiver = *find_cell(data, item.receiver.cell.name);
+        const auto pin = receiver.capacitance.find(item.receiver.input);
+        if (pin == receiver.capacitance.end())
+            throw Error(fmt::format("{}: receiver {} has no capacitance of pin {}", data_path, receiver.name, item.receiver.input));
+        item.far_capacitance = rise ? pin->second.rise : pin->second.fall;
+    }
 
     spice::RunnerOptions runner;
     runner.root = setting.root;
@@ -417,36 +749,7 @@ NoiseRun run_noise(const Setting& setting, const NoiseSample& sample, const Nois
     runner.jobs = options.jobs;
     runner.init = runner_init(setting);
 
-    // Resolve the drivers, the pairs and their receivers
-    std::map<std::string, CellUse> uses;
-    auto cell_use = [&](const std::string& name) -> const CellUse& {
-        auto found = uses.find(name);
-        if (found == uses.end()) found = uses.emplace(name, use_cell(setting, name)).first;
-        return found->second;
-    };
-    std::vector<std::pair<std::string, std::string>> couples;
-    for (const std::string& driver : sample.drivers) couples.emplace_back(driver, driver);
-    for (const auto& pair : sample.pairs) couples.push_back(pair);
-    std::vector<Case> cases;
-    for (const auto& [driver, holder] : couples) {
-        const CellUse& use = cell_use(driver);
-        const CellUse& holder_use = cell_use(holder);
-        if (holder_use.cell.flavour != use.cell.flavour)
-            throw Error(fmt::format("{}: pair {} and {} mixes flavours", sample.source, driver, holder));
-        const CellUse& receiver = cell_use(sample.receiver_kind + "_ASAP7_75t_" + use.cell.flavour);
-        for (Edge edge : {Edge::rise, Edge::fall}) {
-            Case item;
-            item.driver = driver;
-            item.holder = holder;
-            item.edge = edge;
-            item.use = use;
-            item.holder_use = holder_use;
-            item.receiver = receiver;
-            cases.push_back(item);
-        }
-    }
-
-    // Run the start decks: output current, holding current, unloaded arc, pin capacitance
+    // Run the start decks that bound the ladders and set their segment counts
     std::vector<CellUse> all;
     for (const auto& [name, use] : uses) all.push_back(use);
     runner.label = fmt::format("noise {}", corner.name);
@@ -456,150 +759,113 @@ NoiseRun run_noise(const Setting& setting, const NoiseSample& sample, const Nois
     for (const std::string& failure : figures.failures) std::cerr << "noise: failed " << failure << "\n";
     if (run.points_failed) {
         std::ofstream(fmt::format("{}/noise_{}.md", run.folder, corner.name))
-            << fmt::format("# Noise bench at {}\n\nRun `{}` stopped: {} start runs failed, so no driver was fitted.\n",
+            << fmt::format("# Noise bench at {}\n\nRun `{}` stopped: {} start runs failed, so no ladder was bounded.\n",
                            corner.name, options.run, run.points_failed);
-        std::cerr << "noise: start runs failed, so no driver can be fitted\n";
+        std::cerr << "noise: start runs failed, so no ladder can be bounded\n";
         return run;
     }
 
-    // Build each case's lines and bound them by count; pairs take the unseen lengths only
-    const double input_start = 10e-12;
-    std::map<std::string, std::vector<std::pair<size_t, size_t>>> groups;  // deck key: (case, point)
+    // Build each case's lines and bound them by count
+    std::map<std::string, std::vector<std::pair<size_t, size_t>>> groups;   // deck key: (case, point)
     for (size_t c = 0; c < cases.size(); ++c) {
         Case& item = cases[c];
-        item.runs = figures.cells.at(item.driver).runs(item.edge);
-        item.start = start_terms(item.runs, vdd);
-        item.far_capacitance = figures.cells.at(item.receiver.cell.name).pin_capacitance;
-        const double edge = line_edge(sample.input_slew, item.runs);
-
-        for (const std::string& layer : sample.layers)
-            for (bool training : {true, false}) {
-                if (training && item.pair()) continue;
-                for (double length : training ? sample.training : sample.unseen) {
-                    Point point;
-                    point.layer = layer;
-                    point.length = length;
-                    point.training = training;
-                    point.line = wire::cold_segments(stack, layer, length, edge, temperature);
-                    NoiseCase bounded = bounded_case(length_tag(layer, length), point.line, item.runs, vdd,
-                                                     item.far_capacitance, sample.input_slew, input_start, edge);
-                    point.max_step = bounded.max_step;
-                    point.stop_time = bounded.stop_time;
-                    item.points.push_back(point);
-                    const std::string key = fmt::format("{} {} {} {}", item.driver, item.holder, edge_name(item.edge),
-                                                        ladder_text(point.line).topology);
-                    groups[key].emplace_back(c, item.points.size() - 1);
-                }
-            }
+        item.runs = figures.cells.at(item.aggressor).runs(item.edge);
+        const double deck_capacitance = figures.cells.at(item.receiver.cell.name).pin_capacitance;
+        for (const LadderPoint& ladder : ladder_points(sample, stack, item.pair(), item.runs, deck_capacitance, vdd, temperature)) {
+            Point point;
+            static_cast<LadderPoint&>(point) = ladder;
+            run.time_points += point.stop_time / point.max_step;
+            item.points.push_back(point);
+            groups[ladder_group(item, point)].emplace_back(c, item.points.size() - 1);
+        }
     }
+
+    // Predict every point from the tables
+    const int threads = options.jobs > 0 ? options.jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+    size_t point_count = 0;
+    for (const Case& item : cases) point_count += item.points.size();
+    std::cerr << fmt::format("noise: predicting {} points from the tables on {} threads\n", point_count, threads);
+    const auto model_start = std::chrono::steady_clock::now();
+    predict_points(cases, sample.input_slew, vdd, threads);
+    std::cerr << fmt::format("noise: model done in {:.1f} s\n",
+                             std::chrono::duration<double>(std::chrono::steady_clock::now() - model_start).count());
 
     // Render one deck per topology and run them all
     std::vector<spice::Deck> decks;
     std::vector<std::vector<std::pair<size_t, size_t>>> members;
     for (const auto& [key, group] : groups) {
-        const Case& item = cases[group.front().first];
-        NoiseDeckSpec spec;
-        spec.corner = corner;
-        spec.driver = item.use;
-        if (item.pair()) spec.victim = item.holder_use;
-        spec.receiver = item.receiver;
-        spec.edge = item.edge;
-        spec.input_slew = sample.input_slew;
-        spec.input_start = input_start;
-        spec.title = fmt::format("noise_{}{}_{}_{}_n{}", item.driver, item.pair() ? "_on_" + item.holder : "", corner.name,
-                                 edge_name(item.edge), item.points[group.front().second].line.segments.size());
-        for (auto [c, p] : group) {
-            const Point& point = cases[c].points[p];
-            spec.cases.push_back({length_tag(point.layer, point.length), point.line, point.stop_time, point.max_step});
-        }
-        decks.push_back(noise_deck(setting, spec));
+        std::vector<const LadderPoint*> points;
+        for (auto [c, p] : group) points.push_back(&cases[c].points[p]);
+        decks.push_back(ladder_deck(setting, corner, sample.input_slew, cases[group.front().first], points));
         members.push_back(group);
     }
+    std::cerr << fmt::format("noise: {} ladder points in {} decks, at most {:.0f} time points\n", point_count, decks.size(),
+                             run.time_points);
     runner.label = fmt::format("noise {} ladders", corner.name);
     std::vector<std::vector<spice::Result>> results = spice::run(decks, runner);
 
-    // Read peaks; a peak at the stop time fails the point
+    // Read the ngspice figures
     for (size_t d = 0; d < decks.size(); ++d)
         for (size_t k = 0; k < members[d].size(); ++k) {
             auto [c, p] = members[d][k];
             Point& point = cases[c].points[p];
-            const spice::Result& result = results[d][k];
             ++run.points_run;
-            if (!result.ok) {
-                point.failure = result.failure;
-                ++run.points_failed;
-                continue;
-            }
-            const double rail = cases[c].edge == Edge::rise ? 0.0 : vdd;
-            const double tpeak = result.measures.at("tpeak");
-            if (tpeak >= point.stop_time - 2 * point.max_step) {
-                point.failure = fmt::format("deck {}, point {}: noise peak at the stop time {:g} s", decks[d].name,
-                                            result.tag, point.stop_time);
-                ++run.points_failed;
-                continue;
-            }
-            point.ran = true;
-            point.peak = std::fabs(result.measures.at("vpeak") - rail);
-            point.time = tpeak - result.measures.at("tin");
+            const LadderFigures figures = ladder_figures(results[d][k], decks[d].name, cases[c].edge == Edge::rise ? 0.0 : vdd,
+                                                         point.stop_time, point.max_step);
+            point.ran = figures.ok;
+            point.failure = figures.failure;
+            point.peak = figures.peak;
+            point.time = figures.time;
+            point.sample_time = figures.sample_time;
+            if (!point.ran) ++run.points_failed;
         }
 
-    // Fit each arc on its training lengths; a pair takes the fitted terms of
-    // its aggressor and the holding resistance of its victim
-    std::map<std::string, const Case*> arcs;
-    for (Case& item : cases) {
-        if (item.pair()) continue;
-        std::vector<Observation> seen;
-        for (const Point& point : item.points)
-            if (point.training) {
-                if (!point.ran) item.fit_failure = "a training point failed";
-                seen.push_back({length_tag(point.layer, point.length), point.line, point.peak, point.time});
-            }
-        if (item.fit_failure.empty()) {
-            item.fit = fit_terms(seen, item.start, item.far_capacitance, vdd, sample.model);
-            item.fitted = true;
-        }
-        arcs[item.arc()] = &item;
-    }
-    for (Case& item : cases) {
-        if (!item.pair()) continue;
-        const Case* aggressor = arcs.at(item.arc());
-        const Case* holder = arcs.at(item.holder + "/" + edge_name(item.edge));
-        if (!aggressor->fitted || !holder->fitted) {
-            item.fit_failure = "a driver of the pair was not fitted";
-            continue;
-        }
-        item.fit = aggressor->fit;
-        item.fit.terms.holding_resistance = holder->fit.terms.holding_resistance;
-        item.fitted = true;
-    }
-
-    // Evaluate every point with the fitted terms and judge the unseen ones
+    // Count the model's failures and judge every point
+    // Judge each case in each layer class apart, because the far-end receiver
+    // that one pin capacitance stands for sets most misses on the resistive
+    // classes and a row must not excuse the classes where the case is met
     std::vector<JudgedCase> judged;
-    for (Case& item : cases) {
-        JudgedCase entry{item.driver, item.holder, edge_name(item.edge), {}};
+    std::vector<size_t> owners;
+    for (size_t c = 0; c < cases.size(); ++c) {
+        Case& item = cases[c];
+        std::map<std::string, size_t> groups;
         for (Point& point : item.points) {
-            if (item.fitted) {
-                point.model = predict(point.line, item.fit.terms, item.far_capacitance, vdd, sample.model);
-                if (!point.model.stable) ++run.unstable;
+            const std::string tag = layer_class_tag(point.layer);
+            auto found = groups.find(tag);
+            if (found == groups.end()) {
+                found = groups.emplace(tag, judged.size()).first;
+                JudgedCase entry{item.aggressor, item.victim, edge_name(item.edge), {}, tag};
+                judged.push_back(entry);
+                owners.push_back(c);
             }
-            const bool has_value = item.fitted && point.ran && point.model.stable;
-            if (has_value) point.error = point_error(point.model.peak, point.model.time, point.peak, point.time);
-            if (!point.training) entry.points.push_back({point.where(), has_value, point.error});
+            JudgedCase& entry = judged[found->second];
+            if (!point.model.ok) {
+                const std::string listed = fmt::format("{} {}: {}", item.name(), point.where(), point.model.reason);
+                if (point.model.unstable) {
+                    ++run.unstable;
+                    run.unstable_points.push_back(listed);
+                } else {
+                    ++run.model_failures;
+                    run.failed_models.push_back(listed);
+                }
+            }
+            if (point.has_value()) point.error = point_error(point.model.peak, point.model.time, point.peak, point.time);
+            entry.points.push_back({point.where(), point.has_value(), point.error, point.layer});
         }
-        judged.push_back(entry);
     }
     run.verdict = judge_noise(judged, excuses, corner.name);
+    run.summary = summarise_noise(judged);
     const std::vector<CaseVerdict>& verdicts = run.verdict.cases;
 
     // Tell what each case needs from the pending list
-    for (size_t c = 0; c < cases.size(); ++c)
+    for (size_t v = 0; v < verdicts.size(); ++v)
         for (bool peak : {true, false}) {
-            const CaseVerdict& verdict = verdicts[c];
+            const CaseVerdict& verdict = verdicts[v];
             const CheckVerdict& check = peak ? verdict.peak : verdict.time;
             const std::string what = peak ? "peak" : "peak time";
             if (!check.limit && !check.met && verdict.complete)
                 std::cerr << fmt::format("noise: {} misses on {}; a row would read: {}\n", verdict.name, what,
-                                         suggested_row(check, peak, cases[c], options.run));
+                                         suggested_row(check, peak, cases[owners[v]], options.run));
             if (check.stale)
                 std::cerr << fmt::format("noise: {} is listed in {} but meets its bound; remove the row\n", check.key,
                                          options.pending);
@@ -608,120 +874,153 @@ NoiseRun run_noise(const Setting& setting, const NoiseSample& sample, const Nois
                                          check.worst.value, check.worst.where);
         }
 
-    // Write the driver models of the arcs that meet both bounds, with what made them
-    nlohmann::json models = nlohmann::json::object();
-    models["run"] = options.run;
-    models["corner"] = corner.name;
-    models["sample"] = sample.source;
-    models["sample_drivers"] = sample.drivers;
-    models["receiver_kind"] = sample.receiver_kind;
-    models["stack"] = fs::path(sample.stack).lexically_relative(setting.root).string();
-    models["pade"] = pade_form_name(sample.model.form);
-    models["time_scale"] = sample.model.time_scale;
-    models["input_slew_ps"] = sample.input_slew * 1e12;
-    models["training_um"] = in_um(sample.training);
-    models["unseen_um"] = in_um(sample.unseen);
-
-    // Record the span that the terms were judged on, the unseen lengths;
-    // outside it they are not a model of the cell
-    models["layers"] = sample.layers;
-    const auto [shortest, longest] = judged_span(sample);
-    models["length_um"] = {shortest * 1e6, longest * 1e6};
-    models["drivers"] = nlohmann::json::object();
-    for (size_t c = 0; c < cases.size(); ++c) {
-        const Case& item = cases[c];
-        if (item.pair() || !verdicts[c].met()) continue;
-        nlohmann::json& entry = models["drivers"][item.driver];
-        entry["receiver"] = item.receiver.cell.name;
-        entry["far_capacitance_ff"] = item.far_capacitance * 1e15;
-        entry["input"] = side_state(item.use);
-        nlohmann::json terms;
-        terms["source_resistance_ohm"] = item.fit.terms.source_resistance;
-        terms["edge_ps"] = item.fit.terms.edge * 1e12;
-        terms["start_ps"] = item.fit.terms.start * 1e12;
-        terms["holding_resistance_ohm"] = item.fit.terms.holding_resistance;
-        if (sample.model.time_scale) terms["time_scale"] = item.fit.terms.time_scale;
-        entry[edge_name(item.edge)] = terms;
+    // Write the driver figures with what made them
+    const std::string stack_name = fs::path(sample.stack).lexically_relative(setting.root).string();
+    nlohmann::json record = nlohmann::json::object();
+    record["run"] = options.run;
+    record["characterisation"] = options.characterisation;
+    record["corner"] = corner.name;
+    record["sample"] = sample.source;
+    record["stack"] = stack_name;
+    record["input_slew_ps"] = sample.input_slew * 1e12;
+    record["receiver_kind"] = sample.receiver_kind;
+    record["drivers"] = nlohmann::json::object();
+    for (const auto& [key, entry] : drivers) {
+        const size_t slash = key.rfind('/');
+        nlohmann::json& arc = record["drivers"][key.substr(0, slash)][key.substr(slash + 1)];
+        if (!entry.failure.empty()) {
+            arc["failure"] = entry.failure;
+            continue;
+        }
+        const TableDriver& driver = entry.driver;
+        arc["arc"] = driver.arc;
+        arc["stages"] = driver.two_stage ? 2 : 1;
+        arc["input_shift_ps"] = entry.shift * 1e12;
+        arc["own_delay_ps"] = driver.own_delay * 1e12;
+        arc["smallest_load_ff"] = driver.smallest_load * 1e15;
+        if (driver.two_stage) {
+            arc["miller_first_ff"] = driver.miller_first * 1e15;
+            arc["node_capacitance_ff"] = driver.node_capacitance * 1e15;
+        }
+        arc["miller_last_ff"] = driver.miller_last * 1e15;
     }
     {
-        std::ofstream out(run.models + ".tmp");
-        out << models.dump(2) << "\n";
+        std::ofstream out(run.drivers + ".tmp");
+        out << record.dump(2) << "\n";
         out.close();
-        if (!out) throw Error(fmt::format("cannot write {}", run.models));
+        if (!out) throw Error(fmt::format("cannot write {}", run.drivers));
     }
-    fs::rename(run.models + ".tmp", run.models);
+    fs::rename(run.drivers + ".tmp", run.drivers);
 
-    // Write the report
+    // Write the report's opening and its drivers
     std::ofstream csv(fmt::format("{}/noise_{}.csv", run.folder, corner.name));
     csv << noise_csv_header();
     std::ofstream md(fmt::format("{}/noise_{}.md", run.folder, corner.name));
     md << fmt::format("# Noise bench at {}\n\n", corner.name);
-    md << fmt::format("Run `{}` of sample {}{}. Corner {} at {:g} V and {:g} C from {}. Wires at {:g} C ({}). Stack {}. "
-                      "Pade form {}{}. Stimulus slew {:g} ps. Training lengths {} um, unseen lengths {} um.\n\n",
-                      options.run, sample.source, sample.narrowing.empty() ? "" : ", " + sample.narrowing, corner.name, vdd, corner.header.temperature, corner.header.source,
-                      temperature, wire_temp.source, models["stack"].get<std::string>(), pade_form_name(sample.model.form),
-                      sample.model.time_scale ? " with a fitted time scale" : "", sample.input_slew * 1e12,
-                      join_um(sample.training), join_um(sample.unseen));
-    md << "| Arc | Switching input and side state | R_th start (ohm) | t_r start (ps) | t0 start (ps) | R_d start (ohm) | C_f (fF) "
-          "| R_th fit (ohm) | t_r fit (ps) | t0 fit (ps) | R_d fit (ohm) | kappa | cost |\n";
-    md << "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
-    for (const Case& item : cases) {
-        if (item.pair()) continue;
-        md << fmt::format("| {} | {} | {:.0f} | {} | {} | {:.0f} | {:.3f} | {} | {} | {} | {} | {} | {} |\n", item.arc(),
-                          side_state(item.use), item.start.source_resistance, fmt_ps(item.start.edge), fmt_ps(item.start.start),
-                          item.start.holding_resistance, item.far_capacitance * 1e15,
-                          item.fitted ? fmt::format("{:.0f}", item.fit.terms.source_resistance) : "not fitted",
-                          item.fitted ? fmt_ps(item.fit.terms.edge) : "", item.fitted ? fmt_ps(item.fit.terms.start) : "",
-                          item.fitted ? fmt::format("{:.0f}", item.fit.terms.holding_resistance) : "",
-                          item.fitted && sample.model.time_scale ? fmt::format("{:.4f}", item.fit.terms.time_scale) : "",
-                          item.fitted ? fmt::format("{:.3g}", item.fit.cost) : item.fit_failure);
+    md << fmt::format("Run `{}` of sample {} on the characterisation data of run `{}` ({}). Corner {} at {:g} V and {:g} C from "
+                      "{}. Wires at {:g} C ({}). Stack {}. Input slew {:g} ps. Receiver {} at both far ends, in the flavour of "
+                      "each case. Every point is judged against {:g} mV and {:g} % or {:g} ps of the peak time.\n\n",
+                      options.run, sample.source, options.characterisation,
+                      fs::path(data_path).lexically_relative(setting.root).string(), corner.name, vdd, corner.header.temperature,
+                      corner.header.source, temperature, wire_temp.source, stack_name, sample.input_slew * 1e12,
+                      sample.receiver_kind, NoiseBounds::peak * 1e3, NoiseBounds::time_fraction * 100,
+                      NoiseBounds::time_floor * 1e12);
+    md << "## Drivers\n\nEach aggressor is driven by its own `dc_current` tables, with its input shifted so that it meets its "
+          "own delay into the smallest grid load.\n\n";
+    md << "| Arc | Input and side state | Stages | C_m first (fF) | C_m last (fF) | C node (fF) | Own delay (ps) | "
+          "Input shift (ps) |\n|---|---|---|---|---|---|---|---|\n";
+    for (const auto& [key, entry] : drivers) {
+        const CellUse& use = uses.at(key.substr(0, key.rfind('/')));
+        if (!entry.failure.empty()) {
+            md << fmt::format("| {} | {} | failed: {} | | | | | |\n", key, side_state(use), entry.failure);
+            continue;
+        }
+        const TableDriver& driver = entry.driver;
+        md << fmt::format("| {} | {} | {} | {} | {} | {} | {} | {} |\n", key, driver.arc, driver.two_stage ? 2 : 1,
+                          driver.two_stage ? femto(driver.miller_first) : "", femto(driver.miller_last),
+                          driver.two_stage ? femto(driver.node_capacitance) : "", pico(driver.own_delay), pico(entry.shift));
     }
-    md << "\n| Case | Layer | Length (um) | Set | n | ngspice peak (mV) | ngspice time (ps) | model peak (mV) | model time (ps) "
-          "| peak error (mV) | time ratio | status |\n";
-    md << "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+    md << "\n| Victim held | Input and side state | Block | Block input (V) | Rail (V) |\n|---|---|---|---|---|\n";
+    for (const auto& [key, entry] : holdings) {
+        const CellUse& use = uses.at(key.substr(0, key.rfind('/')));
+        if (!entry.failure.empty()) {
+            md << fmt::format("| {} | {} | failed: {} | | |\n", key, side_state(use), entry.failure);
+            continue;
+        }
+        md << fmt::format("| {} | {} | {} to {} ({}) | {:.3f} | {:.3f} |\n", key, side_state(use), entry.stage.table.from,
+                          entry.stage.table.to, characterization::stage_name(entry.stage.table.stage), entry.stage.input,
+                          entry.stage.rail);
+    }
+    md << "\n| Receiver | Edge | C_f (fF) |\n|---|---|---|\n";
+    std::set<std::string> receivers_seen;
+    for (const Case& item : cases)
+        if (receivers_seen.insert(item.receiver.cell.name + "/" + edge_name(item.edge)).second)
+            md << fmt::format("| {} pin {} | {} | {} |\n", item.receiver.cell.name, item.receiver.input, edge_name(item.edge),
+                              femto(item.far_capacitance));
+
+    // Write every point
+    md << "\n## Points\n\nTimes are from the 50 % crossing of the aggressor's input. The window time is the midpoint of the "
+          "two times at which the victim's far end lies within 1 mV of its extremum, and the sample time is that of the "
+          "extreme sample.\n\n";
+    md << "| Case | Layer | Length (um) | n | ngspice peak (mV) | ngspice window (ps) | ngspice sample (ps) | model peak (mV) "
+          "| model window (ps) | model sample (ps) | R_d (ohm) | R_d steps | peak error (mV) | time ratio | status |\n";
+    md << "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
     for (const Case& item : cases)
         for (const Point& point : item.points) {
             NoiseRow row;
-            row.driver = item.driver;
-            row.holder = item.holder;
+            row.aggressor = item.aggressor;
+            row.victim = item.victim;
             row.edge = edge_name(item.edge);
             row.layer = point.layer;
             row.length = point.length;
-            row.set = item.pair() ? "pair" : point.training ? "training" : "unseen";
             row.segments = point.line.segments.size();
-            row.status = !item.fitted ? "not fitted: " + item.fit_failure
-                         : !point.ran ? "failed: " + point.failure
-                         : !point.model.stable ? "unstable fit: " + point.model.reason
-                                               : "ok";
+            row.status = status_of(point);
             if (point.ran) {
                 row.spice_peak = point.peak;
                 row.spice_time = point.time;
+                row.spice_sample_time = point.sample_time;
             }
-            if (item.fitted && point.model.stable) {
+            if (point.model.ok) {
                 row.model_peak = point.model.peak;
                 row.model_time = point.model.time;
+                row.model_sample_time = point.model.sample_time;
+                row.holding_resistance = point.model.holding_resistance;
+                row.holding_steps = point.model.holding_steps;
             }
-            if (row.spice_peak && row.model_peak) {
+            if (point.has_value()) {
                 row.peak_error = point.error.peak;
                 row.time_ratio = point.error.time_ratio;
             }
             csv << noise_csv_row(row);
-            md << fmt::format("| {} | {} | {:g} | {} | {} | {} | {} | {} | {} | {} | {} | {} |\n", item.name(), point.layer,
-                              point.length * 1e6, row.set, row.segments, optional_figure(row.spice_peak, 1e3, 2),
-                              optional_figure(row.spice_time, 1e12, 1), optional_figure(row.model_peak, 1e3, 2),
-                              optional_figure(row.model_time, 1e12, 1), optional_figure(row.peak_error, 1e3, 2),
+            md << fmt::format("| {} | {} | {:g} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |\n", item.name(),
+                              point.layer, point.length * 1e6, row.segments, optional_figure(row.spice_peak, 1e3, 2),
+                              optional_figure(row.spice_time, 1e12, 1), optional_figure(row.spice_sample_time, 1e12, 1),
+                              optional_figure(row.model_peak, 1e3, 2), optional_figure(row.model_time, 1e12, 1),
+                              optional_figure(row.model_sample_time, 1e12, 1), optional_figure(row.holding_resistance, 1, 0),
+                              row.holding_steps ? std::to_string(*row.holding_steps) : "", optional_figure(row.peak_error, 1e3, 2),
                               optional_figure(row.time_ratio, 1, 2), row.status);
         }
 
     // Say how each case was judged
-    md << "\nEvery case is judged on its unseen lengths, pairs of two drivers too. A pair takes the fitted terms of its "
-          "aggressor and the holding resistance of its victim's own fit. A check that a row of the pending list names is "
-          "held to the figure in that row and left out of the bench's worst figure.\n\n";
+    md << "\n## Cases\n\nA check that a row of the pending list names is held to the figure in that row and left out of the "
+          "bench's worst figure.\n\n";
     md << "| Case | Peak | Peak time |\n|---|---|---|\n";
     for (const CaseVerdict& verdict : verdicts)
         md << fmt::format("| {} | {} | {} |\n", verdict.name, check_text(verdict.peak, true), check_text(verdict.time, false));
-    md << fmt::format("\nThe arcs that meet both bounds on every unseen length are written to {}.\n",
-                      fs::path(run.models).lexically_relative(setting.root).string());
+
+    // Sum up by kind and layer class
+    md << fmt::format("\n## Summary\n\nFigures of every point at {}, whatever the pending list holds. A case is met in a "
+                      "layer class when every one of its points there is met on both checks.\n\n",
+                      corner.name);
+    md << "| Kind | Layer class | Corner | Points | Points met | Cases met | Worst peak error | Worst time ratio |\n";
+    md << "|---|---|---|---|---|---|---|---|\n";
+    for (const NoiseSummary& row : run.summary)
+        md << fmt::format("| {} | {} | {} | {} | {} | {} of {} | {} | {} |\n", row.kind, row.layer_class, corner.name, row.points,
+                          row.points_met, row.cases_met, row.cases, worst_text(row.peak_error, " mV", 2),
+                          worst_text(row.time_ratio, "", 2));
+    md << fmt::format("\nThe ladder points come to at most {:.0f} time points (stop time over largest step). {} points failed "
+                      "in ngspice, {} predictions had an unstable fit and {} failed otherwise.\n",
+                      run.time_points, run.points_failed, run.unstable, run.model_failures);
     return run;
 }
 
@@ -735,8 +1034,13 @@ int noise_bench(const Setting& setting, const NoiseSample& sample, const NoiseOp
         return noise_exit_status(run);
     }
 
+    // List every prediction that failed
+    for (const std::string& point : run.unstable_points) std::cerr << "noise: unstable fit at " << point << "\n";
+    for (const std::string& point : run.failed_models) std::cerr << "noise: model failed at " << point << "\n";
+
     // Print the figures. The errors cover the points with values; a point
-    // without one counts as unstable or failed, and both rows hold at zero.
+    // without one counts as unstable, failed in the model or failed in
+    // ngspice, and those rows hold at zero.
     if (verdict.peak_error.seen) fmt::print("noise_peak_error_mv = {:.4f}\n", verdict.peak_error.value);
     else fmt::print("noise_peak_error_mv = nan\n");
     if (verdict.time_ratio.seen) fmt::print("noise_time_ratio = {:.4f}\n", verdict.time_ratio.value);
@@ -744,8 +1048,10 @@ int noise_bench(const Setting& setting, const NoiseSample& sample, const NoiseOp
     if (!verdict.peak_error.seen || !verdict.time_ratio.seen)
         std::cerr << "noise: no point of a judged check has a value, so its error is not a number\n";
     fmt::print("noise_unstable_fits = {}\n", run.unstable);
+    fmt::print("noise_model_failures = {}\n", run.model_failures);
     fmt::print("noise_points_run = {}\n", run.points_run);
     fmt::print("noise_points_failed = {}\n", run.points_failed);
+    fmt::print("noise_time_points = {:.0f}\n", run.time_points);
     fmt::print("noise_arcs_judged = {}\n", verdict.arcs_judged);
     fmt::print("noise_stale_pending = {}\n", verdict.stale);
     fmt::print("noise_grown_rows = {}\n", verdict.grown);
@@ -753,101 +1059,9 @@ int noise_bench(const Setting& setting, const NoiseSample& sample, const NoiseOp
         std::cerr << fmt::format("noise: worst peak error {:.2f} mV at {}, worst time ratio {:.2f} at {}\n",
                                  verdict.peak_error.value, verdict.peak_error.where, verdict.time_ratio.value,
                                  verdict.time_ratio.where);
-    std::cerr << fmt::format("noise: report and driver models in {}\n", run.folder);
+    std::cerr << fmt::format("noise: report and driver figures in {}\n", run.folder);
     if (run.points_failed) std::cerr << fmt::format("noise: {} points failed\n", run.points_failed);
     return noise_exit_status(run);
-}
-
-ModelOrigin read_model_origin(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw Error(fmt::format("{}: driver models not found", path));
-    try {
-        nlohmann::json models;
-        in >> models;
-        ModelOrigin origin;
-        origin.run = models.at("run").get<std::string>();
-        origin.sample = models.at("sample").get<std::string>();
-        origin.stack = models.at("stack").get<std::string>();
-        origin.pade = models.at("pade").get<std::string>();
-        origin.time_scale = models.at("time_scale").get<bool>();
-        origin.input_slew_ps = models.at("input_slew_ps").get<double>();
-        origin.drivers = models.at("sample_drivers").get<std::vector<std::string>>();
-        origin.layers = models.at("layers").get<std::vector<std::string>>();
-        origin.training_um = models.at("training_um").get<std::vector<double>>();
-        origin.unseen_um = models.at("unseen_um").get<std::vector<double>>();
-        return origin;
-    } catch (const nlohmann::json::exception& error) {
-        throw Error(fmt::format("{}: {}", path, error.what()));
-    }
-}
-
-DriverModel read_driver_model(const std::string& path, const ModelRequest& request) {
-    std::ifstream in(path);
-    if (!in) throw Error(fmt::format("{}: driver models not found", path));
-    nlohmann::json models;
-    try {
-        in >> models;
-
-        // Refuse models made another way
-        const std::string form = models.at("pade").get<std::string>();
-        if (form != pade_form_name(request.model.form))
-            throw Error(fmt::format("{}: models of Pade form {}, the study uses {}", path, form, pade_form_name(request.model.form)));
-        if (models.at("time_scale").get<bool>() != request.model.time_scale)
-            throw Error(fmt::format("{}: models {} a time scale, the study {}", path,
-                                    models.at("time_scale").get<bool>() ? "fit" : "do not fit",
-                                    request.model.time_scale ? "fits one" : "does not"));
-        const double slew = models.at("input_slew_ps").get<double>();
-        if (std::fabs(slew - request.input_slew * 1e12) > 1e-9 * slew)
-            throw Error(fmt::format("{}: models made with a {:g} ps input slew, the study uses {:g} ps", path, slew,
-                                    request.input_slew * 1e12));
-        const std::string stack = models.at("stack").get<std::string>();
-        if (stack != request.stack)
-            throw Error(fmt::format("{}: models made on stack {}, the study uses {}", path, stack, request.stack));
-        const std::string run = models.at("run").get<std::string>();
-
-        // Find the arc
-        DriverModel found;
-        const auto sampled = models.at("sample_drivers").get<std::vector<std::string>>();
-        const auto& drivers = models.at("drivers");
-        if (std::find(sampled.begin(), sampled.end(), request.driver) == sampled.end()) {
-            found.why_not = fmt::format("the sample of run {} does not hold {}", run, request.driver);
-            return found;
-        }
-        if (!drivers.contains(request.driver) || !drivers.at(request.driver).contains(edge_name(request.edge))) {
-            found.why_not = fmt::format("{}/{} missed its bounds in run {}", request.driver, edge_name(request.edge), run);
-            return found;
-        }
-        const auto& entry = drivers.at(request.driver);
-        const std::string receiver = entry.at("receiver").get<std::string>();
-        if (receiver != request.receiver)
-            throw Error(fmt::format("{}: {} was judged with receiver {}, the study uses {}", path, request.driver, receiver,
-                                    request.receiver));
-
-        // Keep to the span the arc was judged on
-        const auto layers = models.at("layers").get<std::vector<std::string>>();
-        const auto span = models.at("length_um").get<std::vector<double>>();
-        if (span.size() != 2) throw Error(fmt::format("{}: length_um must hold two lengths", path));
-        const double length_um = request.length * 1e6;
-        if (std::find(layers.begin(), layers.end(), request.layer) == layers.end() || length_um < span[0] * (1 - 1e-9) ||
-            length_um > span[1] * (1 + 1e-9)) {
-            std::string names;
-            for (const std::string& layer : layers) names += (names.empty() ? "" : ", ") + layer;
-            found.why_not = fmt::format("{} at {:g} um lies outside the span run {} judged ({} from {:g} to {:g} um)", request.layer,
-                                        length_um, run, names, span[0], span[1]);
-            return found;
-        }
-        const auto& terms = entry.at(edge_name(request.edge));
-        DriverTerms values;
-        values.source_resistance = terms.at("source_resistance_ohm").get<double>();
-        values.edge = terms.at("edge_ps").get<double>() * 1e-12;
-        values.start = terms.at("start_ps").get<double>() * 1e-12;
-        values.holding_resistance = terms.at("holding_resistance_ohm").get<double>();
-        if (request.model.time_scale) values.time_scale = terms.at("time_scale").get<double>();
-        found.terms = values;
-        return found;
-    } catch (const nlohmann::json::exception& error) {
-        throw Error(fmt::format("{}: {}", path, error.what()));
-    }
 }
 
 }  // namespace imtide::bench

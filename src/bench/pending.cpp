@@ -71,7 +71,7 @@ std::map<std::string, NoiseExcuse> noise_excuses(const std::vector<PendingRow>& 
             throw Error(fmt::format("{}: row {} names check {}, which is neither noise_peak nor noise_time", where, row.key,
                                     row.check));
         if (row.item.empty() || row.item.find_first_of("*?[") != std::string::npos)
-            throw Error(fmt::format("{}: row {} must name one arc as CELL/CORNER/EDGE or one pair as AGGRESSOR+VICTIM/CORNER/EDGE",
+            throw Error(fmt::format("{}: row {} must name one arc as CELL/CORNER/EDGE[/GROUP] or one pair as AGGRESSOR+VICTIM/CORNER/EDGE[/GROUP]",
                                     where, row.key));
         if ((row.name == "pairs") != (row.item.find('+') != std::string::npos))
             throw Error(fmt::format("{}: row {} puts a {} under {}", where, row.key,
@@ -90,9 +90,10 @@ std::map<std::string, NoiseExcuse> noise_excuses(const std::vector<PendingRow>& 
 }
 
 std::string noise_excuse_key(NoiseCheck check, const std::string& aggressor, const std::string& victim,
-                             const std::string& corner, const std::string& edge) {
-    if (aggressor == victim) return fmt::format("drivers:{}:{}/{}/{}", noise_check_name(check), aggressor, corner, edge);
-    return fmt::format("pairs:{}:{}+{}/{}/{}", noise_check_name(check), aggressor, victim, corner, edge);
+                             const std::string& corner, const std::string& edge, const std::string& group) {
+    const std::string tail = group.empty() ? "" : "/" + group;
+    if (aggressor == victim) return fmt::format("drivers:{}:{}/{}/{}{}", noise_check_name(check), aggressor, corner, edge, tail);
+    return fmt::format("pairs:{}:{}+{}/{}/{}{}", noise_check_name(check), aggressor, victim, corner, edge, tail);
 }
 
 namespace {

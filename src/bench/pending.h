@@ -41,9 +41,10 @@ struct NoiseExcuse {
 std::map<std::string, NoiseExcuse> noise_excuses(const std::vector<PendingRow>& rows);
 
 // Key of the row that excuses one check: drivers:noise_peak:CELL/CORNER/EDGE,
-// or pairs:noise_time:AGGRESSOR+VICTIM/CORNER/EDGE for a pair
+// or pairs:noise_time:AGGRESSOR+VICTIM/CORNER/EDGE for a pair, with /GROUP
+// after it when the check covers one layer class (e.g. /M2-M3)
 std::string noise_excuse_key(NoiseCheck check, const std::string& aggressor, const std::string& victim,
-                             const std::string& corner, const std::string& edge);
+                             const std::string& corner, const std::string& edge, const std::string& group = "");
 
 // Rows under a sign-off configuration's own name that would excuse an
 // accuracy row (noise, stage, path, heated shift), arcs or reference; a

@@ -12,6 +12,7 @@
 
 #include "bench/deck_cost.h"
 #include "bench/noise.h"
+#include "bench/noise_forms.h"
 #include "bench/paper_table.h"
 #include "bench/pending.h"
 #include "bench/study.h"
@@ -154,15 +155,29 @@ int main(int argc, char** argv) {
     noise_options.pending = "signoff/pending";
     noise_options.run = "noise";
     noise->add_option("--corner", noise_options.corner, "Corner (tt, ss or ff)")->required();
+    noise->add_option("--characterisation", noise_options.characterisation,
+                      "Run whose characterisation data of the corner drive the model, e.g. char-ci-tt")
+        ->required();
     noise->add_option("--sample", sample_path, "Sample file");
     noise->add_option("--run", noise_options.run, "Report folder under build/reports");
     noise->add_option("--pending", noise_options.pending, "Pending list");
     noise->add_option("--header", noise_options.header, "Sign-off SPICE header to check against the corner");
-    noise->add_option("-j,--jobs", noise_options.jobs, "ngspice workers (default: the core count)");
-    std::string pade_override;
-    int time_scale_override = -1;
-    noise->add_option("--pade", pade_override, "Pade form, overriding the sample file (paper or delayed)");
-    noise->add_option("--time-scale", time_scale_override, "Fit a time scale term (1) or not (0), overriding the sample file");
+    noise->add_option("-j,--jobs", noise_options.jobs, "ngspice workers and model threads (default: the core count)");
+
+    // Three noise models on the bench's points
+    CLI::App* forms = bench->add_subcommand("forms", "Table-driven, behavioural and fitted noise models on the noise bench's points");
+    std::string forms_sample = "tests/cases/noise_sample.toml";
+    bench::FormsOptions forms_options;
+    forms_options.run = "forms";
+    forms->add_option("--corner", forms_options.corner, "Corner (tt, ss or ff)")->required();
+    forms->add_option("--characterisation", forms_options.characterisation,
+                      "Run whose characterisation data of the corner drive the table-driven models, e.g. char-ci-tt")
+        ->required();
+    forms->add_option("--sample", forms_sample, "Sample file");
+    forms->add_option("--run", forms_options.run, "Report folder under build/reports");
+    forms->add_option("-j,--jobs", forms_options.jobs, "ngspice workers and model threads (default: the core count)");
+    bool forms_no_cache = false;
+    forms->add_flag("--no-cache", forms_no_cache, "Simulate the behavioural and training decks again, for timing them");
 
     // Timing bench
     CLI::App* timing = bench->add_subcommand("timing", "Time one representative deck of each kind on one core");
@@ -186,13 +201,14 @@ int main(int argc, char** argv) {
     study->add_option("--corner", study_options.corner, "Corner (tt, ss or ff)");
     study->add_option("--layer", study_options.layer, "Metal layer");
     study->add_option("--length", length_um, "Line length in um");
-    study->add_option("--driver", study_options.driver, "Driver cell");
-    study->add_option("--receiver", study_options.receiver, "Receiver cell");
+    study->add_option("--aggressor", study_options.aggressor, "Aggressor driver cell");
+    study->add_option("--victim", study_options.victim, "Victim driver cell (default: the aggressor)");
+    study->add_option("--receiver", study_options.receiver, "Receiver cell at both far ends");
+    study->add_option("--characterisation", study_options.characterisation,
+                      "Run under build/reports whose characterisation data of the corner hold the three cells")
+        ->required();
     study->add_option("--stack", study_options.stack, "Stack file");
     study->add_option("--run", study_options.run, "Report folder under build/reports");
-    study->add_option("--models", study_options.models,
-                      "Run whose driver models to read (default: the study's own, study-models-<corner>, built where it lacks "
-                      "the driver)");
     study->add_option("-j,--jobs", study_options.jobs, "ngspice workers (default: the core count)");
 
     // SPEF of one pair
@@ -257,10 +273,13 @@ int main(int argc, char** argv) {
         }
         if (noise->parsed()) {
             deck::Setting setting = project_setting();
-            bench::NoiseSample sample = bench::read_noise_sample(sample_path, setting.root);
-            if (!pade_override.empty()) sample.model.form = model::pade_form(pade_override);
-            if (time_scale_override >= 0) sample.model.time_scale = time_scale_override == 1;
+            const bench::NoiseSample sample = bench::read_noise_sample(sample_path, setting.root);
             return bench::noise_bench(setting, sample, noise_options);
+        }
+        if (forms->parsed()) {
+            forms_options.use_cache = !forms_no_cache;
+            deck::Setting setting = project_setting();
+            return bench::forms_bench(setting, bench::read_noise_sample(forms_sample, setting.root), forms_options);
         }
         if (characterise->parsed()) {
             characterise_options.use_cache = !no_cache;

@@ -70,6 +70,22 @@ std::string join_lines(const std::vector<std::string>& lines) {
 
 }  // namespace
 
+std::vector<std::string> window_measures(const std::string& node, bool maximum) {
+    // Take the level from the whole-precision extremum and cross zero of the
+    // excess over it, because a level written into the meas line through
+    // $& keeps six digits only
+    const std::string excess = maximum ? fmt::format("{} - far_level", node) : fmt::format("far_level - {}", node);
+    return {fmt::format("let far_level = {}({}) {} {}", maximum ? "vecmax" : "vecmin", node, maximum ? "-" : "+",
+                        number(kPeakWindow)),
+            fmt::format("let far_excess = {}", excess),
+            "meas tran twin_start when far_excess=0 rise=1",
+            "meas tran twin_end when far_excess=0 fall=last",
+            "let far_open = far_excess[length(far_excess)-1]",
+            "if far_open >= 0",
+            fmt::format("echo \"Error: {} lies inside its peak window at the stop time\"", node),
+            "end"};
+}
+
 spice::Deck noise_deck(const Setting& setting, const NoiseDeckSpec& spec) {
     if (spec.cases.empty()) throw Error(fmt::format("noise deck {} has no points", spec.title));
     const double vdd = spec.corner.header.voltage;
@@ -138,12 +154,16 @@ spice::Deck noise_deck(const Setting& setting, const NoiseDeckSpec& spec) {
         spice::Point p;
         p.tag = point.tag;
         p.params = ladder_text(point.line).params;
-        p.analysis = fmt::format("tran {} {} 0 {}", number(point.max_step), number(point.stop_time), number(point.max_step));
+        // Print at a tenth of the largest step, which sets ngspice's first step,
+        // because XOR2x1 on INVx2 at ff on 1000 um of M2 stopped with "Timestep
+        // too small" at 2e-14 s from the first step that the largest step gave
+        p.analysis = fmt::format("tran {} {} 0 {}", number(point.max_step / 10), number(point.stop_time), number(point.max_step));
         p.stop_time = printed(point.stop_time);
         p.measures = {fmt::format("meas tran tin when v(agg_in)={} cross=1", number(threshold)),
                       fmt::format("meas tran vpeak {} {}", victim_level ? "min" : "max", far),
                       fmt::format("meas tran tpeak {} {}", victim_level ? "min_at" : "max_at", far)};
-        p.expected = {"tin", "vpeak", "tpeak"};
+        for (const std::string& line : window_measures(far, !victim_level)) p.measures.push_back(line);
+        p.expected = {"tin", "vpeak", "tpeak", "twin_start", "twin_end"};
         deck.points.push_back(p);
     }
     return deck;

@@ -41,8 +41,18 @@ struct NoiseDeckSpec {
     std::vector<NoiseCase> cases;  // all with one topology
 };
 
+// Depth of the peak window below the extremum, V
+inline constexpr double kPeakWindow = 1e-3;
+
+// Control lines that measure twin_start and twin_end, the first and the last
+// time at which the node lies exactly kPeakWindow inside its maximum (or
+// minimum), interpolated between time points. A node still inside the window
+// at the stop time fails the point.
+std::vector<std::string> window_measures(const std::string& node, bool maximum);
+
 // Coupled ladder with cells. Each point measures tin (driver input at its
-// delay threshold), vpeak and tpeak (extremum of the victim far end).
+// delay threshold), vpeak and tpeak (extremum of the victim far end and the
+// time of its highest sample) and the peak window of the victim far end.
 spice::Deck noise_deck(const Setting& setting, const NoiseDeckSpec& spec);
 
 // Linear ladder of the analytical model itself, one point

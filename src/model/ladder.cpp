@@ -10,18 +10,26 @@ namespace imtide::model {
 Mna build_mna(const wire::SegmentList& line, const Terminations& ends) {
     const int n = static_cast<int>(line.segments.size());
     if (n < 1) throw Error(fmt::format("ladder on {} has no segments", line.layer));
-    if (!(ends.source_resistance > 0) || !(ends.holding_resistance > 0) || !(ends.far_capacitance >= 0))
+    if (!(ends.forced || ends.source_resistance > 0) || !(ends.holding_resistance > 0) || !(ends.far_capacitance >= 0))
         throw Error(fmt::format("ladder on {}: R_th {:g} ohm and R_d {:g} ohm must be positive, C_f {:g} F not negative",
                                 line.layer, ends.source_resistance, ends.holding_resistance, ends.far_capacitance));
 
     Mna mna;
     mna.segments = n;
+    mna.forced = ends.forced;
     std::vector<Eigen::Triplet<double>> g, c;
     mna.b = Eigen::VectorXd::Zero(mna.size());
 
-    // Stamp the aggressor source as a Norton pair and the victim holder
-    g.emplace_back(mna.aggressor_node(0), mna.aggressor_node(0), 1.0 / ends.source_resistance);
-    mna.b(mna.aggressor_node(0)) = 1.0 / ends.source_resistance;
+    // Stamp the aggressor source as a Norton pair, or as a voltage source on
+    // the near end, and the victim holder
+    if (ends.forced) {
+        g.emplace_back(mna.aggressor_node(0), mna.source_current(), -1.0);
+        g.emplace_back(mna.source_current(), mna.aggressor_node(0), 1.0);
+        mna.b(mna.source_current()) = 1.0;
+    } else {
+        g.emplace_back(mna.aggressor_node(0), mna.aggressor_node(0), 1.0 / ends.source_resistance);
+        mna.b(mna.aggressor_node(0)) = 1.0 / ends.source_resistance;
+    }
     g.emplace_back(mna.victim_node(0), mna.victim_node(0), 1.0 / ends.holding_resistance);
 
     for (int k = 1; k <= n; ++k) {
@@ -80,6 +88,21 @@ std::vector<double> victim_far_moments(const wire::SegmentList& line, const Term
     Mna mna = build_mna(line, ends);
     std::vector<double> result;
     for (const Eigen::VectorXd& x : moments(mna, count)) result.push_back(x(mna.victim_node(mna.segments)));
+    return result;
+}
+
+ForcedMoments forced_moments(const wire::SegmentList& line, double holding_resistance, double far_capacitance, int count) {
+    Terminations ends;
+    ends.forced = true;
+    ends.holding_resistance = holding_resistance;
+    ends.far_capacitance = far_capacitance;
+    Mna mna = build_mna(line, ends);
+    ForcedMoments result;
+    for (const Eigen::VectorXd& x : moments(mna, count)) {
+        result.admittance.push_back(x(mna.source_current()));
+        result.victim_near.push_back(x(mna.victim_node(0)));
+        result.victim_far.push_back(x(mna.victim_node(mna.segments)));
+    }
     return result;
 }
 

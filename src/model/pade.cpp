@@ -137,6 +137,43 @@ Peak two_pole_peak(const Pade& pade) {
     return peak;
 }
 
+DelayedFit delayed_fit(const std::vector<double>& h, double swing) {
+    if (h.size() < 5) throw Error(fmt::format("delayed Pade form needs 5 moments, got {}", h.size()));
+
+    // Take cumulants of the step glitch s0 + s1 s + s2 s^2 + s3 s^3
+    DelayedFit fit;
+    const double s0 = swing * h[1], s1 = swing * h[2], s2 = swing * h[3], s3 = swing * h[4];
+    if (s0 == 0 || !std::isfinite(s0)) {
+        fit.reason = "step glitch has no area";
+        return fit;
+    }
+    const double mean = -s1 / s0, second = 2 * s2 / s0, third = -6 * s3 / s0;
+    const double variance = second - mean * mean;
+    const double third_cumulant = third - 3 * mean * second + 2 * mean * mean * mean;
+    if (!(variance > 0)) {
+        fit.reason = fmt::format("step glitch variance {:.4g} s^2 is not positive", variance);
+        return fit;
+    }
+
+    // Choose the delay so that the two poles match the skew, then fit the
+    // delayed moments by equation 28. A skew of 2 or more has no stable pair.
+    const double skew = third_cumulant / std::pow(variance, 1.5);
+    if (!(skew < 2)) {
+        fit.reason = fmt::format("step glitch skew {:.4g} is 2 or more", skew);
+        return fit;
+    }
+    const double delay = mean - std::sqrt(variance) * skew_root(skew);
+    if (delay < 0) {
+        fit.reason = fmt::format("delay {:.4g} s is negative", delay);
+        return fit;
+    }
+    const double g0 = s0, g1 = s1 + delay * s0, g2 = s2 + delay * s1 + delay * delay / 2 * s0;
+    fit.pade = pade2(g0, g1, g2);
+    fit.delay = delay;
+    fit.kind = classify(fit.pade, fit.reason).kind;
+    return fit;
+}
+
 Peak glitch_peak(const std::vector<double>& h, double swing, double edge, PadeForm form) {
     const size_t needed = form == PadeForm::paper ? 4 : 5;
     if (h.size() < needed) throw Error(fmt::format("{} Pade form needs {} moments, got {}", pade_form_name(form), needed, h.size()));
@@ -150,40 +187,15 @@ Peak glitch_peak(const std::vector<double>& h, double swing, double edge, PadeFo
         return two_pole_peak(pade2(m0, m1, m2));
     }
 
-    // Take cumulants of the step glitch s0 + s1 s + s2 s^2 + s3 s^3
+    const DelayedFit fit = delayed_fit(h, swing);
     Peak peak;
-    const double s0 = swing * h[1], s1 = swing * h[2], s2 = swing * h[3], s3 = swing * h[4];
-    if (s0 == 0 || !std::isfinite(s0)) {
-        peak.reason = "step glitch has no area";
+    if (!fit.stable()) {
+        peak.reason = fit.reason;
         return peak;
     }
-    const double mean = -s1 / s0, second = 2 * s2 / s0, third = -6 * s3 / s0;
-    const double variance = second - mean * mean;
-    const double third_cumulant = third - 3 * mean * second + 2 * mean * mean * mean;
-    if (!(variance > 0)) {
-        peak.reason = fmt::format("step glitch variance {:.4g} s^2 is not positive", variance);
-        return peak;
-    }
-
-    // Choose the delay so that the two poles match the skew, then fit the
-    // delayed moments by equation 28. A skew of 2 or more has no stable pair.
-    const double skew = third_cumulant / std::pow(variance, 1.5);
-    if (!(skew < 2)) {
-        peak.reason = fmt::format("step glitch skew {:.4g} is 2 or more", skew);
-        return peak;
-    }
-    const double delay = mean - std::sqrt(variance) * skew_root(skew);
-    if (delay < 0) {
-        peak.reason = fmt::format("delay {:.4g} s is negative", delay);
-        return peak;
-    }
-    const double g0 = s0, g1 = s1 + delay * s0, g2 = s2 + delay * s1 + delay * delay / 2 * s0;
     std::string reason;
-    TwoPole shape = classify(pade2(g0, g1, g2), reason);
-    if (shape.kind == PoleKind::unstable) {
-        peak.reason = reason;
-        return peak;
-    }
+    TwoPole shape = classify(fit.pade, reason);
+    const double delay = fit.delay;
 
     // Apply the ramp exactly: v(t) = (F(t) - F(t - tr)) / tr with F the integral of the step glitch
     const double first = shape.first_peak_time();

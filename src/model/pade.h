@@ -36,6 +36,17 @@ enum class PadeForm {
 PadeForm pade_form(const std::string& name);   // "paper" or "delayed"; throws otherwise
 std::string pade_form_name(PadeForm form);
 
+// Step glitch of the delayed form: a0 / (1 + b1 s + b2 s^2) after `delay`,
+// fitted to the cumulants of swing times the transfer moments h (h_0 = 0)
+struct DelayedFit {
+    PoleKind kind = PoleKind::unstable;
+    Pade pade;
+    double delay = 0;     // s
+    std::string reason;   // why the fit is unstable
+    bool stable() const { return kind != PoleKind::unstable; }
+};
+DelayedFit delayed_fit(const std::vector<double>& h, double swing);
+
 // Peak of the victim glitch. h holds the transfer moments h_0.. from the
 // aggressor source to the victim far end (h_0 = 0), swing is the source step
 // (VDD or -VDD) and edge the 0 to 100 % time of its ramp.

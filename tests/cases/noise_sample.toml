@@ -1,13 +1,25 @@
-# Drivers, layers and stimulus of the noise bench that CI runs
-lengths = "tests/cases/noise_lengths.toml"
+# Noise bench that CI runs: every driver against itself, and four ordered
+# pairs of two cells with the aggressor first
 stack = "tests/cases/stacks/asap7_kit.toml"
 drivers = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R", "NAND2x1_ASAP7_75t_R", "XOR2x1_ASAP7_75t_R"]
-# Pairs of two drivers, [aggressor, victim], judged like the drivers' own arcs
-pairs = [["BUFx4_ASAP7_75t_R", "INVx1_ASAP7_75t_R"], ["NAND2x1_ASAP7_75t_R", "XOR2x1_ASAP7_75t_R"]]
+pairs = [["BUFx4_ASAP7_75t_R", "INVx1_ASAP7_75t_R"], ["INVx1_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"],
+         ["NAND2x1_ASAP7_75t_R", "XOR2x1_ASAP7_75t_R"], ["XOR2x1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]]
 receiver = "INVx1"
-layers = ["M4", "M7"]
 input_slew_ps = 20
-# The paper's two-pole peak time runs late on diffusive ASAP7 lines, so the
-# fit takes a fifth term that scales it (design review table, row 18)
-pade = "paper"
-time_scale = true
+
+# M2 stops at 1000 um, because a 2400 um M2 line needs about 19,000 time points
+[[lines]]
+layer = "M2"
+lengths_um = [250, 1000]
+
+[[lines]]
+layer = "M4"
+lengths_um = [250, 1000, 2400]
+
+[[lines]]
+layer = "M7"
+lengths_um = [250, 1000, 2400]
+
+[[lines]]
+layer = "M9"
+lengths_um = [250, 1000, 2400]

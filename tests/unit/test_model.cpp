@@ -308,15 +308,15 @@ TEST(Noise, SignoffCornersMatchHeaders) {
     }
 }
 
-// The sample reader refuses bad files and lengths that both lists hold
+// The sample reader refuses bad files and a length listed twice
 TEST(NoiseSample, ReadsAndRefuses) {
     const std::string root = IMTIDE_ROOT;
     NoiseSample sample = read_noise_sample("tests/cases/noise_sample.toml", root);
-    EXPECT_EQ(sample.training.size(), 3u);
-    EXPECT_EQ(sample.unseen.size(), 5u);
+    EXPECT_EQ(sample.lines.size(), 4u);
+    EXPECT_EQ(sample.lines.front().lengths.size(), 2u);
     EXPECT_DOUBLE_EQ(sample.input_slew, 20e-12);
-    for (const char* name : {"sample_shared_length.toml", "sample_unknown_key.toml", "sample_garbled.toml",
-                             "sample_bad_form.toml", "no_such_sample.toml"}) {
+    for (const char* name : {"sample_length_twice.toml", "sample_unknown_key.toml", "sample_garbled.toml",
+                             "sample_pade.toml", "no_such_sample.toml"}) {
         try {
             read_noise_sample(std::string("tests/cases/noise/") + name, root);
             ADD_FAILURE() << name << " was accepted";

@@ -1,4 +1,4 @@
-// Noise bench rules: bounds, pending rows, judging, reports and driver models
+// Noise bench rules: sample files, bounds, pending rows, judging and reports
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -13,7 +13,7 @@
 
 #include "bench/noise.h"
 #include "bench/pending.h"
-#include "bench/study.h"
+#include "char/library.h"
 #include "common/error.h"
 #include "model/driver.h"
 #include "support.h"
@@ -36,12 +36,13 @@ fs::path scratch(const std::string& name) {
     return folder;
 }
 
+// A judged point whose layer is the first word of its place
 JudgedPoint point(const std::string& where, double peak_mv, double time_ratio) {
-    return {where, true, {peak_mv * 1e-3, time_ratio}};
+    return {where, true, {peak_mv * 1e-3, time_ratio}, where.substr(0, where.find(' '))};
 }
 
 JudgedCase arc(const std::string& cell, const std::string& edge, std::vector<JudgedPoint> points) {
-    return {cell, cell, edge, std::move(points)};
+    return {cell, cell, edge, std::move(points), ""};
 }
 
 const CaseVerdict& verdict_of(const NoiseVerdict& verdict, const std::string& name) {
@@ -50,9 +51,17 @@ const CaseVerdict& verdict_of(const NoiseVerdict& verdict, const std::string& na
     throw Error("no case " + name);
 }
 
+NoiseSample sample_of(const std::string& name) { return read_noise_sample("tests/cases/noise/" + name, root); }
+
+size_t point_count(const NoiseSample& sample) {
+    size_t count = 0;
+    for (const NoiseLine& line : sample.lines)
+        count += line.lengths.size() * ((line.drivers ? sample.drivers.size() : 0) + (line.pairs ? sample.pairs.size() : 0));
+    return 2 * count;
+}
+
 }  // namespace
 
-// Check each bound just inside and just past its edge, with the model high and low
 TEST(PassRule, JustPastEachBound) {
     struct Case {
         double model_peak, spice_peak, model_time, spice_time;
@@ -81,37 +90,120 @@ TEST(PassRule, JustPastEachBound) {
     }
 }
 
+
+// Read the CI sample: five drivers, four ordered pairs and 198 points a corner
+TEST(NoiseSample, ReadsTheCiSample) {
+    const NoiseSample sample = read_noise_sample("tests/cases/noise_sample.toml", root);
+    ASSERT_EQ(sample.drivers.size(), 5u);
+    ASSERT_EQ(sample.pairs.size(), 4u);
+    EXPECT_EQ(sample.pairs[1].first, "INVx1_ASAP7_75t_R");
+    EXPECT_EQ(sample.pairs[1].second, "BUFx4_ASAP7_75t_R");
+    EXPECT_EQ(sample.receiver_kind, "INVx1");
+    EXPECT_DOUBLE_EQ(sample.input_slew, 20e-12);
+    EXPECT_EQ(sample.stack, root + "/tests/cases/stacks/asap7_kit.toml");
+    ASSERT_EQ(sample.lines.size(), 4u);
+    EXPECT_EQ(sample.lines[0].layer, "M2");
+    ASSERT_EQ(sample.lines[0].lengths.size(), 2u);
+    EXPECT_DOUBLE_EQ(sample.lines[0].lengths[1], 1000e-6);
+    EXPECT_EQ(sample.lines[3].layer, "M9");
+    EXPECT_DOUBLE_EQ(sample.lines[3].lengths[2], 2400e-6);
+    for (const NoiseLine& line : sample.lines) EXPECT_TRUE(line.drivers && line.pairs) << line.layer;
+    std::cout << fmt::format("  {} drivers, {} pairs, {} lines, {} points a corner\n", sample.drivers.size(), sample.pairs.size(),
+                             sample.lines.size(), point_count(sample));
+    EXPECT_EQ(point_count(sample), 198u);
+}
+
+// Read the whole-library sample: 21 drivers on eight layers, 126 pairs on four
+TEST(NoiseSample, ReadsTheFullSample) {
+    const NoiseSample sample = read_noise_sample("tests/cases/noise_full.toml", root);
+    EXPECT_EQ(sample.drivers.size(), 21u);
+    EXPECT_EQ(sample.pairs.size(), 126u);
+    int driver_lines = 0, pair_lines = 0;
+    for (const NoiseLine& line : sample.lines) {
+        driver_lines += line.drivers;
+        pair_lines += line.pairs;
+    }
+    EXPECT_EQ(driver_lines, 8);
+    EXPECT_EQ(pair_lines, 4);
+    std::cout << fmt::format("  {} points a corner\n", point_count(sample));
+    EXPECT_EQ(point_count(sample), 4788u);
+}
+
+// A line may serve one kind of case, and a pair need not name a driver of the sample
+TEST(NoiseSample, LinesOfOneKind) {
+    const NoiseSample sample = sample_of("sample_line_kinds.toml");
+    EXPECT_TRUE(sample.drivers.empty());
+    ASSERT_EQ(sample.pairs.size(), 1u);
+    EXPECT_DOUBLE_EQ(sample.input_slew, 10e-12);
+    ASSERT_EQ(sample.lines.size(), 4u);
+    EXPECT_TRUE(sample.lines[0].drivers && sample.lines[0].pairs);
+    EXPECT_TRUE(!sample.lines[1].drivers && sample.lines[1].pairs);
+    EXPECT_TRUE(sample.lines[2].drivers && !sample.lines[2].pairs);
+    EXPECT_EQ(sample.lines[3].layer, "M2");
+    EXPECT_TRUE(sample.lines[3].drivers && !sample.lines[3].pairs);
+    EXPECT_EQ(point_count(sample), 6u);
+}
+
 // The bounds are the specification's and no sample can set them
 TEST(NoiseSample, BoundsAreRefused) {
     for (const char* name : {"sample_bounds_time_wide.toml", "sample_bounds_time_fraction.toml", "sample_bounds_peak.toml",
                              "sample_bounds_floor.toml", "sample_bounds_restated.toml"})
-        EXPECT_ERROR_NAMING(read_noise_sample(std::string("tests/cases/noise/") + name, root), name, "[bounds]", "15 mV", "5 %",
-                            "2 ps");
+        EXPECT_ERROR_NAMING(sample_of(name), name, "[bounds]", "15 mV", "5 %", "2 ps");
     EXPECT_EQ(NoiseBounds::peak, 15e-3);
     EXPECT_EQ(NoiseBounds::time_fraction, 0.05);
     EXPECT_EQ(NoiseBounds::time_floor, 2e-12);
 }
 
-// Refuse a pair outside the drivers, a self pair and a slew that is not positive
-TEST(NoiseSample, BadPairsAndSlews) {
-    EXPECT_ERROR_NAMING(read_noise_sample("tests/cases/noise/sample_pair_outside.toml", root), "XOR2x1_ASAP7_75t_R",
-                        "not in drivers");
-    EXPECT_ERROR_NAMING(read_noise_sample("tests/cases/noise/sample_self_pair.toml", root), "BUFx4_ASAP7_75t_R", "drives itself");
-    EXPECT_ERROR_NAMING(read_noise_sample("tests/cases/noise/sample_zero_slew.toml", root), "input_slew_ps", "positive");
-    EXPECT_ERROR_NAMING(read_noise_sample("tests/cases/noise/sample_negative_slew.toml", root), "input_slew_ps", "positive");
+// Nothing is fitted, so the settings of a fit are refused by name
+TEST(NoiseSample, FitSettingsAreRefused) {
+    EXPECT_ERROR_NAMING(sample_of("sample_training.toml"), "sample_training.toml", "training_um", "every length is judged");
+    EXPECT_ERROR_NAMING(sample_of("sample_pade.toml"), "sample_pade.toml", "pade", "delayed Pade form alone");
+    EXPECT_ERROR_NAMING(sample_of("sample_time_scale.toml"), "sample_time_scale.toml", "time_scale");
+    EXPECT_ERROR_NAMING(sample_of("sample_lengths_file.toml"), "sample_lengths_file.toml", "lengths", "[[lines]]");
 }
 
-// Judge the models on the unseen lengths alone
-TEST(NoiseSample, SpanIsTheUnseenLengths) {
-    const NoiseSample sample = read_noise_sample("tests/cases/noise_sample.toml", root);
-    const auto [shortest, longest] = judged_span(sample);
-    std::cout << fmt::format("  training from {:g} um, judged span {:g} to {:g} um\n", sample.training.front() * 1e6, shortest * 1e6,
-                             longest * 1e6);
-    EXPECT_DOUBLE_EQ(shortest, 150e-6);
-    EXPECT_DOUBLE_EQ(longest, 2000e-6);
-    NoiseSample empty = sample;
-    empty.unseen.clear();
-    EXPECT_THROW(judged_span(empty), Error);
+// A layer or a length listed twice, and a length that is not positive
+TEST(NoiseSample, RepeatsAreRefused) {
+    EXPECT_ERROR_NAMING(sample_of("sample_layer_twice.toml"), "sample_layer_twice.toml", "lines", "layer M4 is listed twice");
+    EXPECT_ERROR_NAMING(sample_of("sample_layer_twice_pairs.toml"), "sample_layer_twice_pairs.toml", "layer M4 is listed twice");
+    EXPECT_ERROR_NAMING(sample_of("sample_length_twice.toml"), "sample_length_twice.toml", "lengths_um of M7", "1000 um twice");
+    EXPECT_ERROR_NAMING(sample_of("sample_zero_length.toml"), "sample_zero_length.toml", "lengths_um of M4", "positive length");
+    EXPECT_ERROR_NAMING(sample_of("sample_driver_twice.toml"), "sample_driver_twice.toml", "drivers", "INVx1_ASAP7_75t_R twice");
+    EXPECT_ERROR_NAMING(sample_of("sample_pair_twice.toml"), "sample_pair_twice.toml", "pairs",
+                        "[BUFx4_ASAP7_75t_R, INVx1_ASAP7_75t_R] is listed twice");
+}
+
+// A pair of one cell with itself, a pair across flavours and a sample with no case
+TEST(NoiseSample, BadPairsAreRefused) {
+    EXPECT_ERROR_NAMING(sample_of("sample_self_pair.toml"), "sample_self_pair.toml", "pairs", "BUFx4_ASAP7_75t_R",
+                        "a cell against itself");
+    EXPECT_ERROR_NAMING(sample_of("sample_mixed_flavour.toml"), "sample_mixed_flavour.toml", "pairs", "mixes the flavours R and L");
+    EXPECT_ERROR_NAMING(sample_of("sample_no_cases.toml"), "sample_no_cases.toml", "drivers and pairs are both empty");
+}
+
+// Unknown keys, a bad kind of line, a slew that is not positive, a missing or garbled file
+TEST(NoiseSample, BadFilesAreRefused) {
+    EXPECT_ERROR_NAMING(sample_of("sample_unknown_key.toml"), "sample_unknown_key.toml", "unknown key input_slews_ps");
+    EXPECT_ERROR_NAMING(sample_of("sample_line_unknown_key.toml"), "sample_line_unknown_key.toml", "unknown key length_um in lines");
+    EXPECT_ERROR_NAMING(sample_of("sample_line_cases.toml"), "sample_line_cases.toml", "cases of M4 is 'arcs'");
+    EXPECT_ERROR_NAMING(sample_of("sample_no_lines.toml"), "sample_no_lines.toml", "lines must be");
+    EXPECT_ERROR_NAMING(sample_of("sample_pairs_without_lines.toml"), "sample_pairs_without_lines.toml", "no line serves the pairs");
+    EXPECT_ERROR_NAMING(sample_of("sample_drivers_without_lines.toml"), "sample_drivers_without_lines.toml",
+                        "no line serves the drivers");
+    EXPECT_ERROR_NAMING(sample_of("sample_zero_slew.toml"), "sample_zero_slew.toml", "input_slew_ps", "positive");
+    EXPECT_ERROR_NAMING(sample_of("sample_negative_slew.toml"), "sample_negative_slew.toml", "input_slew_ps", "positive");
+    EXPECT_ERROR_NAMING(sample_of("sample_garbled.toml"), "sample_garbled.toml", "line ");
+    EXPECT_ERROR_NAMING(sample_of("no_such_sample.toml"), "no_such_sample.toml", "not found");
+}
+
+// The stack's layer classes, and a layer outside them as its own class
+TEST(NoiseSample, LayerClasses) {
+    EXPECT_EQ(layer_class("M2"), "M2 and M3");
+    EXPECT_EQ(layer_class("M3"), "M2 and M3");
+    EXPECT_EQ(layer_class("M5"), "M4 and M5");
+    EXPECT_EQ(layer_class("M6"), "M6 and M7");
+    EXPECT_EQ(layer_class("M9"), "M8 and M9");
+    EXPECT_EQ(layer_class("M1"), "M1");
 }
 
 // Rows, their parts and their reasons
@@ -201,7 +293,7 @@ TEST(Judge, GrownAndStaleRows) {
     const std::vector<JudgedCase> cases{
         arc("A", "rise", {point("M4 2000 um", 5.0, 2.3101)}),
         arc("B", "rise", {point("M4 2000 um", 5.0, 0.99)}),
-        {"A", "B", "rise", {point("M7 600 um", 35.31, 0.5)}},
+        {"A", "B", "rise", {point("M7 600 um", 35.31, 0.5)}, ""},
     };
     const NoiseVerdict verdict = judge_noise(cases, excuses, "tt");
     EXPECT_EQ(verdict.grown, 2);
@@ -219,7 +311,7 @@ TEST(Judge, GrownAndStaleRows) {
 // An unlisted pair counts in the worst figures like an arc
 TEST(Judge, UnlistedPairCounts) {
     const std::vector<JudgedCase> cases{arc("A", "fall", {point("M4 150 um", 3.0, 0.2)}),
-                                        {"A", "B", "fall", {point("M7 600 um", -27.6, -2.89)}}};
+                                        {"A", "B", "fall", {point("M7 600 um", -27.6, -2.89)}, ""}};
     const NoiseVerdict verdict = judge_noise(cases, {}, "tt");
     EXPECT_DOUBLE_EQ(verdict.peak_error.value, 27.6);
     EXPECT_DOUBLE_EQ(verdict.time_ratio.value, 2.89);
@@ -252,7 +344,7 @@ TEST(Judge, WorstInBothOrders) {
 TEST(Judge, PointWithoutValue) {
     std::map<std::string, NoiseExcuse> excuses;
     excuses["drivers:noise_time:A/tt/rise"] = {"drivers:noise_time:A/tt/rise", 2.0, 1};
-    JudgedPoint failed{"M4 2000 um", false, {}};
+    JudgedPoint failed{"M4 2000 um", false, {}, "M4"};
     const NoiseVerdict verdict = judge_noise({arc("A", "rise", {point("M4 150 um", 1, 0.1), failed})}, excuses, "tt");
     const CaseVerdict& only = verdict_of(verdict, "A/rise");
     EXPECT_FALSE(only.complete);
@@ -262,32 +354,116 @@ TEST(Judge, PointWithoutValue) {
     EXPECT_DOUBLE_EQ(verdict.peak_error.value, 1.0);
 }
 
+
+// Count points and cases per kind and layer class, each bound just inside and just past
+TEST(Summary, CountsPerKindAndClass) {
+    const std::vector<JudgedCase> cases{
+        arc("A", "rise", {point("M4 250 um", 15.0, 1.0), point("M5 1000 um", 14.9, -0.99), point("M7 250 um", 15.0001, 0.1)}),
+        arc("B", "rise", {point("M4 250 um", -3.0, 1.0001), point("M2 1000 um", 2.0, 0.2)}),
+        {"A", "B", "rise", {point("M4 250 um", 1.0, 0.1), {"M9 2400 um", false, {}, "M9"}}, ""},
+    };
+    const std::vector<NoiseSummary> summary = summarise_noise(cases);
+    for (const NoiseSummary& row : summary)
+        std::cout << fmt::format("  {} {}: {} points, {} met, {} of {} cases met, worst {:.4f} mV at {}, {:.4f} at {}\n", row.kind,
+                                 row.layer_class, row.points, row.points_met, row.cases_met, row.cases, row.peak_error.value,
+                                 row.peak_error.where, row.time_ratio.value, row.time_ratio.where);
+    ASSERT_EQ(summary.size(), 5u);
+
+    // Same cell first, in the stack's order
+    EXPECT_EQ(summary[0].kind, "same cell");
+    EXPECT_EQ(summary[0].layer_class, "M2 and M3");
+    EXPECT_EQ(summary[1].layer_class, "M4 and M5");
+    EXPECT_EQ(summary[2].layer_class, "M6 and M7");
+    EXPECT_EQ(summary[3].kind, "mixed");
+    EXPECT_EQ(summary[3].layer_class, "M4 and M5");
+    EXPECT_EQ(summary[4].layer_class, "M8 and M9");
+
+    // M4 and M5: 15 mV and a ratio of 1 meet, a ratio of 1.0001 misses
+    EXPECT_EQ(summary[1].points, 3);
+    EXPECT_EQ(summary[1].points_met, 2);
+    EXPECT_EQ(summary[1].cases, 2);
+    EXPECT_EQ(summary[1].cases_met, 1);
+    EXPECT_DOUBLE_EQ(summary[1].peak_error.value, 15.0);
+    EXPECT_EQ(summary[1].peak_error.where, "A/rise M4 250 um");
+    EXPECT_DOUBLE_EQ(summary[1].time_ratio.value, 1.0001);
+    EXPECT_EQ(summary[1].time_ratio.where, "B/rise M4 250 um");
+
+    // M6 and M7: 15.0001 mV misses
+    EXPECT_EQ(summary[2].points_met, 0);
+    EXPECT_EQ(summary[2].cases_met, 0);
+
+    // A point with no value is counted and misses, and has no worst
+    EXPECT_EQ(summary[4].points, 1);
+    EXPECT_EQ(summary[4].points_met, 0);
+    EXPECT_EQ(summary[4].cases_met, 0);
+    EXPECT_FALSE(summary[4].peak_error.seen);
+    EXPECT_EQ(summary[3].cases_met, 1);
+}
+
+// Pick the worst of unequal points in both orders
+TEST(Summary, WorstInBothOrders) {
+    const JudgedCase first = arc("A", "fall", {point("M7 250 um", 10.0, -0.7)});
+    const JudgedCase second = arc("B", "fall", {point("M6 1000 um", -12.0, 0.3)});
+    for (const auto& order : {std::vector<JudgedCase>{first, second}, std::vector<JudgedCase>{second, first}}) {
+        const std::vector<NoiseSummary> summary = summarise_noise(order);
+        ASSERT_EQ(summary.size(), 1u);
+        EXPECT_EQ(summary[0].cases, 2);
+        EXPECT_DOUBLE_EQ(summary[0].peak_error.value, 12.0);
+        EXPECT_EQ(summary[0].peak_error.where, "B/fall M6 1000 um");
+        EXPECT_DOUBLE_EQ(summary[0].time_ratio.value, 0.7);
+        EXPECT_EQ(summary[0].time_ratio.where, "A/fall M7 250 um");
+    }
+    for (const auto& points : {std::vector<JudgedPoint>{point("M4 150 um", 1, 0.1), point("M5 600 um", -2, -0.2)},
+                               std::vector<JudgedPoint>{point("M5 600 um", -2, -0.2), point("M4 150 um", 1, 0.1)}}) {
+        const std::vector<NoiseSummary> summary = summarise_noise({arc("A", "rise", points)});
+        ASSERT_EQ(summary.size(), 1u);
+        EXPECT_EQ(summary[0].peak_error.where, "A/rise M5 600 um");
+        EXPECT_EQ(summary[0].time_ratio.where, "A/rise M5 600 um");
+    }
+}
+
 // A failed point writes no figure, only its reason
 TEST(NoiseReport, FailedPointHasNoFigures) {
     NoiseRow row;
-    row.driver = row.holder = "INVx1_ASAP7_75t_R";
+    row.aggressor = "BUFx4_ASAP7_75t_R";
+    row.victim = "INVx1_ASAP7_75t_R";
     row.edge = "rise";
     row.layer = "M4";
-    row.set = "unseen";
-    row.length = 2000e-6;
+    row.length = 2400e-6;
     row.segments = 20;
-    row.status = "failed: deck noise_x, point M4_L2000: \"Timestep too small\"";
+    row.status = "failed: deck noise_x, point M4_L2400: \"Timestep too small\"";
     const std::string failed = noise_csv_row(row);
     std::cout << "  " << failed;
-    EXPECT_EQ(failed, "INVx1_ASAP7_75t_R,INVx1_ASAP7_75t_R,rise,M4,2000,unseen,20,,,,,,,"
-                      "\"failed: deck noise_x, point M4_L2000: 'Timestep too small'\"\n");
+    EXPECT_EQ(failed, "BUFx4_ASAP7_75t_R,INVx1_ASAP7_75t_R,rise,M4,2400,20,,,,,,,,,,,"
+                      "\"failed: deck noise_x, point M4_L2400: 'Timestep too small'\"\n");
     EXPECT_EQ(failed.find("0.0000"), std::string::npos);
 
+    // Keep the ngspice figures of a point whose model failed
     row.spice_peak = 0.25699;
     row.spice_time = 975e-12;
+    row.spice_sample_time = 990e-12;
     row.status = "unstable fit: pole at 1e9";
     const std::string unstable = noise_csv_row(row);
     std::cout << "  " << unstable;
-    EXPECT_NE(unstable.find(",256.9900,975.000,,,,,"), std::string::npos);
+    EXPECT_NE(unstable.find(",256.9900,975.000,990.000,,,,,,,,"), std::string::npos);
 
     // Count the columns against the header; one comma sits inside the quoted reason
     const std::string header = noise_csv_header();
     EXPECT_EQ(std::count(header.begin(), header.end(), ','), std::count(failed.begin(), failed.end(), ',') - 1);
+
+    // Write every figure of a point with values
+    row.model_peak = 0.2601;
+    row.model_time = 980e-12;
+    row.model_sample_time = 1001e-12;
+    row.holding_resistance = 1234.567;
+    row.holding_steps = 4;
+    row.peak_error = 0.00311;
+    row.time_ratio = 0.1026;
+    row.status = "ok";
+    const std::string full = noise_csv_row(row);
+    std::cout << "  " << full;
+    EXPECT_EQ(full, "BUFx4_ASAP7_75t_R,INVx1_ASAP7_75t_R,rise,M4,2400,20,256.9900,975.000,990.000,260.1000,980.000,1001.000,"
+                    "1234.57,4,3.1100,0.1026,\"ok\"\n");
 }
 
 // A failed point makes the bench exit non-zero
@@ -348,150 +524,123 @@ TEST(Header, RefusesEveryOtherCard) {
     fs::remove_all(folder);
 }
 
-// The study's reader keeps to the judged span and refuses models made another way
-TEST(DriverModels, StudyReader) {
-    const std::string path = root + "/tests/cases/models/drivers_tt.json";
-    ModelRequest request;
-    request.driver = "BUFx4_ASAP7_75t_R";
-    request.receiver = "INVx1_ASAP7_75t_R";
-    request.layer = "M7";
-    request.edge = Edge::fall;
-    request.input_slew = 20e-12;
-    request.model.form = PadeForm::paper;
-    request.model.time_scale = true;
-    request.stack = "tests/cases/stacks/asap7_kit.toml";
-
-    // Check the span's edges and just outside them
-    for (const auto& [length, inside] : std::vector<std::pair<double, bool>>{
-             {150e-6, true}, {149.9e-6, false}, {2000e-6, true}, {2000.1e-6, false}, {120e-6, false}}) {
-        request.length = length;
-        const DriverModel model = read_driver_model(path, request);
-        std::cout << fmt::format("  {} at {:g} um: {}\n", request.layer, length * 1e6, model.terms ? "terms" : model.why_not);
-        EXPECT_EQ(model.terms.has_value(), inside) << length;
-    }
-    request.length = 1000e-6;
-    const DriverModel found = read_driver_model(path, request);
-    ASSERT_TRUE(found.terms);
-    EXPECT_DOUBLE_EQ(found.terms->source_resistance, 1290.0);
-    EXPECT_DOUBLE_EQ(found.terms->edge, 10.5e-12);
-    EXPECT_DOUBLE_EQ(found.terms->time_scale, -0.08);
-
-    // Give no terms outside the layers, for a missed arc and for a driver outside the sample
-    ModelRequest other = request;
-    other.layer = "M2";
-    EXPECT_NE(read_driver_model(path, other).why_not.find("outside the span"), std::string::npos);
-    other = request;
-    other.driver = "INVx1_ASAP7_75t_R";
-    EXPECT_NE(read_driver_model(path, other).why_not.find("missed its bounds in run models-test"), std::string::npos);
-    other.driver = "XOR2x1_ASAP7_75t_R";
-    EXPECT_NE(read_driver_model(path, other).why_not.find("does not hold XOR2x1_ASAP7_75t_R"), std::string::npos);
-
-    // Refuse another receiver, form, slew or stack
-    other = request;
-    other.receiver = "INVx2_ASAP7_75t_R";
-    EXPECT_ERROR_NAMING(read_driver_model(path, other), "receiver INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R");
-    const fs::path folder = scratch("models");
-    nlohmann::json text = nlohmann::json::parse(std::ifstream(path));
-    for (const auto& [key, value, named] : std::vector<std::tuple<std::string, nlohmann::json, std::string>>{
-             {"pade", "delayed", "Pade form delayed"},
-             {"time_scale", false, "do not fit"},
-             {"input_slew_ps", 10.0, "10 ps input slew"},
-             {"stack", "tests/cases/stacks/override.toml", "override.toml"}}) {
-        nlohmann::json changed = text;
-        changed[key] = value;
-        const std::string changed_path = (folder / (key + ".json")).string();
-        std::ofstream(changed_path) << changed.dump(2);
-        EXPECT_ERROR_NAMING(read_driver_model(changed_path, request), named);
-    }
-
-    // Refuse a missing or garbled file
-    EXPECT_ERROR_NAMING(read_driver_model(root + "/tests/cases/models/no_such.json", request), "no_such.json", "not found");
-    EXPECT_ERROR_NAMING(read_driver_model(root + "/tests/cases/models/drivers_garbled.json", request), "drivers_garbled.json");
-    nlohmann::json short_span = text;
-    short_span["length_um"] = {150.0};
-    std::ofstream((folder / "short_span.json").string()) << short_span.dump(2);
-    EXPECT_ERROR_NAMING(read_driver_model((folder / "short_span.json").string(), request), "two lengths");
-    fs::remove_all(folder);
-}
-
-// The study's own driver models: which drivers a file serves, and what made it
-namespace {
-
-NoiseSample study_sample() {
-    NoiseSample sample;
-    sample.source = "tests/cases/noise_sample.toml";
-    sample.stack = root + "/tests/cases/stacks/asap7_kit.toml";
-    sample.model.form = PadeForm::paper;
-    sample.model.time_scale = true;
-    sample.input_slew = 20e-12;
-    return sample;
-}
-
-const std::string study_cases = root + "/tests/cases/study/";
-
-}  // namespace
-
-TEST(StudyModels, ServedDrivers) {
-    const NoiseSample sample = study_sample();
-    const std::vector<std::string> served = own_model_drivers(study_cases + "models_two_drivers.json", sample, root);
-    ASSERT_EQ(served.size(), 2u);
-    EXPECT_EQ(served[0], "BUFx4_ASAP7_75t_R");
-    EXPECT_EQ(served[1], "INVx2_ASAP7_75t_R");
-    EXPECT_TRUE(own_model_drivers(study_cases + "no_such_models.json", sample, root).empty());
-}
-
-// A file made from another sample or slew serves nothing, so the study builds it again
-TEST(StudyModels, OtherSourcesServeNothing) {
-    const NoiseSample sample = study_sample();
-    EXPECT_TRUE(own_model_drivers(study_cases + "models_other_sample.json", sample, root).empty());
-    EXPECT_TRUE(own_model_drivers(study_cases + "models_other_slew.json", sample, root).empty());
-    NoiseSample other_stack = sample;
-    other_stack.stack = root + "/tests/cases/stacks/override.toml";
-    EXPECT_TRUE(own_model_drivers(study_cases + "models_two_drivers.json", other_stack, root).empty());
-    NoiseSample other_form = sample;
-    other_form.model.time_scale = false;
-    EXPECT_TRUE(own_model_drivers(study_cases + "models_two_drivers.json", other_form, root).empty());
-}
-
-TEST(StudyModels, GarbledFileFails) {
-    const NoiseSample sample = study_sample();
-    EXPECT_ERROR_NAMING(own_model_drivers(study_cases + "models_garbled.json", sample, root), "models_garbled.json",
-                        "remove its folder");
-    EXPECT_ERROR_NAMING(own_model_drivers(study_cases + "models_no_drivers.json", sample, root), "models_no_drivers.json",
-                        "sample_drivers");
-}
-
-TEST(StudyModels, OriginNamesDriversAndLengths) {
-    const ModelOrigin origin = read_model_origin(study_cases + "models_two_drivers.json");
-    EXPECT_EQ(origin.run, "study-models-tt");
-    EXPECT_EQ(origin.sample, "tests/cases/noise_sample.toml");
-    ASSERT_EQ(origin.drivers.size(), 2u);
-    EXPECT_EQ(origin.drivers[1], "INVx2_ASAP7_75t_R");
-    ASSERT_EQ(origin.layers.size(), 2u);
-    ASSERT_EQ(origin.training_um.size(), 3u);
-    EXPECT_DOUBLE_EQ(origin.training_um[2], 1600);
-    ASSERT_EQ(origin.unseen_um.size(), 5u);
-    EXPECT_DOUBLE_EQ(origin.unseen_um[0], 150);
-    EXPECT_ERROR_NAMING(read_model_origin(study_cases + "no_such_models.json"), "no_such_models.json", "not found");
-    EXPECT_ERROR_NAMING(read_model_origin(study_cases + "models_garbled.json"), "models_garbled.json");
-    EXPECT_ERROR_NAMING(read_model_origin(study_cases + "models_no_drivers.json"), "sample_drivers");
-}
-
-// A study never builds models under a run that --models names, and stops when it has none
-TEST(StudyModels, NamedRunWithoutModelsFails) {
-    const fs::path build = scratch("study_models");
+// The bench refuses characterisation data of another corner, data that lack a
+// cell of the sample, a missing file and a run that would empty its own data
+TEST(NoiseRun, RefusesCharacterisationData) {
+    const fs::path build = scratch("characterisation");
     const Setting setting{kit::Kit::open("asap7"), root, build.string(), root + "/templates"};
-    StudyOptions options;
-    options.run = "study-named";
-    const fs::path kept = build / "reports" / "study-named" / "drivers_tt.json";
-    fs::create_directories(kept.parent_path());
-    std::ofstream(kept) << "{}\n";
-    options.models = "ci-noise-tt";
-    EXPECT_ERROR_NAMING(noise_study(setting, options), "run ci-noise-tt has no driver models", "leave out --models");
-    EXPECT_FALSE(fs::exists(build / "reports" / "ci-noise-tt"));
-    EXPECT_TRUE(fs::exists(kept)) << "the study's folder was emptied before its models' run was checked";
-    options.models = "study-named";
-    EXPECT_ERROR_NAMING(noise_study(setting, options), "both study-named");
-    EXPECT_TRUE(fs::exists(kept)) << "the models of a run named twice were removed";
+    const NoiseSample sample = read_noise_sample("tests/cases/noise_sample.toml", root);
+    NoiseOptions options;
+    options.corner = "tt";
+    options.run = "noise-test";
+    options.pending = root + "/signoff/pending";
+    options.jobs = 1;
+
+    options.characterisation = "noise-test";
+    EXPECT_ERROR_NAMING(run_noise(setting, sample, options), "run and its characterisation run are both noise-test");
+    options.characterisation = "";
+    EXPECT_ERROR_NAMING(run_noise(setting, sample, options), "no characterisation run");
+    options.characterisation = "char-missing";
+    EXPECT_ERROR_NAMING(run_noise(setting, sample, options), "char-missing/characterisation_tt.json", "not found");
+
+    // Write data of corner ss under the tt name, then tt data without XOR2x1
+    characterization::CornerData data;
+    data.run = "char-test";
+    data.corner = "ss";
+    for (const char* name : {"INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R", "NAND2x1_ASAP7_75t_R"}) {
+        characterization::CellData cell;
+        cell.name = name;
+        data.cells.push_back(cell);
+    }
+    const fs::path folder = build / "reports" / "char-test";
+    fs::create_directories(folder);
+    characterization::write_corner_data(data, (folder / "characterisation_tt.json").string());
+    options.characterisation = "char-test";
+    EXPECT_ERROR_NAMING(run_noise(setting, sample, options), "characterisation_tt.json", "corner ss", "runs tt");
+    data.corner = "tt";
+    characterization::write_corner_data(data, (folder / "characterisation_tt.json").string());
+    EXPECT_ERROR_NAMING(run_noise(setting, sample, options), "char-test", "holds no cell XOR2x1_ASAP7_75t_R");
+    EXPECT_FALSE(fs::exists(build / "reports" / "noise-test")) << "the run's folder was made before its inputs were checked";
+
+    // Refuse a garbled data file
+    std::ofstream(folder / "characterisation_tt.json") << "{\"run\": \"char-test\", \"corner\": ";
+    EXPECT_ERROR_NAMING(run_noise(setting, sample, options), "characterisation_tt.json");
     fs::remove_all(build);
+}
+
+// Read a ladder point's peak and window, and fail every point whose figures cannot be trusted
+TEST(LadderFigures, ReadsAndFails) {
+    const double stop = 1000e-12, step = 1e-12;
+    spice::Result result;
+    result.ok = true;
+    result.tag = "M4_L1000";
+    result.measures = {{"tin", 20e-12}, {"vpeak", 0.45}, {"tpeak", 500e-12}, {"twin_start", 440e-12}, {"twin_end", 580e-12}};
+    const LadderFigures good = ladder_figures(result, "noise_x", 0.7, stop, step);
+    std::cout << fmt::format("  peak {:.1f} mV, window {:.1f} ps, sample {:.1f} ps\n", good.peak * 1e3, good.time * 1e12,
+                             good.sample_time * 1e12);
+    ASSERT_TRUE(good.ok) << good.failure;
+    EXPECT_NEAR(good.peak, 0.25, 1e-15);
+    EXPECT_NEAR(good.time, 490e-12, 1e-24);
+    EXPECT_NEAR(good.sample_time, 480e-12, 1e-24);
+
+    // A window whose end lies just inside the last two steps, and just before them
+    spice::Result late = result;
+    late.measures["twin_end"] = stop - 2 * step;
+    EXPECT_FALSE(ladder_figures(late, "noise_x", 0.7, stop, step).ok);
+    EXPECT_NE(ladder_figures(late, "noise_x", 0.7, stop, step).failure.find("still open at the stop time"), std::string::npos);
+    late.measures["twin_end"] = stop - 2.001 * step;
+    EXPECT_TRUE(ladder_figures(late, "noise_x", 0.7, stop, step).ok);
+
+    // A peak at the stop time
+    late = result;
+    late.measures["tpeak"] = late.measures["twin_end"] = stop - step;
+    EXPECT_NE(ladder_figures(late, "noise_x", 0.7, stop, step).failure.find("noise peak at the stop time"), std::string::npos);
+
+    // A window on either side of the peak
+    for (const auto& [start, end] : std::vector<std::pair<double, double>>{{501e-12, 580e-12}, {440e-12, 499e-12}}) {
+        spice::Result outside = result;
+        outside.measures["twin_start"] = start;
+        outside.measures["twin_end"] = end;
+        const LadderFigures figures = ladder_figures(outside, "noise_x", 0.7, stop, step);
+        EXPECT_FALSE(figures.ok);
+        EXPECT_NE(figures.failure.find("does not hold the peak"), std::string::npos) << figures.failure;
+    }
+
+    // A missing or garbled measure, and a failed run
+    for (const char* name : {"tin", "vpeak", "tpeak", "twin_start", "twin_end"}) {
+        spice::Result missing = result;
+        missing.measures.erase(name);
+        const LadderFigures figures = ladder_figures(missing, "noise_x", 0.7, stop, step);
+        EXPECT_FALSE(figures.ok);
+        EXPECT_NE(figures.failure.find(fmt::format("deck noise_x, point M4_L1000: measure {} is missing", name)), std::string::npos)
+            << figures.failure;
+    }
+    spice::Result garbled = result;
+    garbled.measures["twin_end"] = std::nan("");
+    EXPECT_FALSE(ladder_figures(garbled, "noise_x", 0.7, stop, step).ok);
+    spice::Result failed = result;
+    failed.ok = false;
+    failed.failure = "deck noise_x, point M4_L1000: ngspice exited with 1";
+    EXPECT_EQ(ladder_figures(failed, "noise_x", 0.7, stop, step).failure, failed.failure);
+}
+
+// A row keyed by layer class excuses that class alone
+TEST(Judge, LayerClassRowsExcuseTheirClass) {
+    std::cout << "a time row on M2-M3 leaves the M8-M9 points of the same arc judged\n";
+    EXPECT_EQ(layer_class_tag("M2"), "M2-M3");
+    EXPECT_EQ(layer_class_tag("M9"), "M8-M9");
+    EXPECT_EQ(noise_excuse_key(NoiseCheck::time, "A", "A", "tt", "rise", "M2-M3"), "drivers:noise_time:A/tt/rise/M2-M3");
+    EXPECT_EQ(noise_excuse_key(NoiseCheck::peak, "A", "B", "ss", "fall", "M8-M9"), "pairs:noise_peak:A+B/ss/fall/M8-M9");
+    const std::map<std::string, NoiseExcuse> excuses{
+        {"drivers:noise_time:A/tt/rise/M2-M3", {"drivers:noise_time:A/tt/rise/M2-M3", 2.0, 1}}};
+    const std::vector<JudgedCase> cases{
+        {"A", "A", "rise", {point("M2 250 um", 1.0, 1.6)}, "M2-M3"},
+        {"A", "A", "rise", {point("M9 250 um", 1.0, 1.2)}, "M8-M9"},
+    };
+    const NoiseVerdict verdict = judge_noise(cases, excuses, "tt");
+    EXPECT_TRUE(verdict_of(verdict, "A/rise/M2-M3").time.limit.has_value());
+    EXPECT_FALSE(verdict_of(verdict, "A/rise/M8-M9").time.limit.has_value());
+    EXPECT_DOUBLE_EQ(verdict.time_ratio.value, 1.2);
+    EXPECT_EQ(verdict.arcs_judged, 1);
+    EXPECT_EQ(verdict.grown, 0);
 }

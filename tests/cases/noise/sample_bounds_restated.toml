@@ -1,12 +1,12 @@
 # Sample that restates the specification's bounds exactly
-drivers = ["INVx1_ASAP7_75t_R"]
-input_slew_ps = 20
-lengths = "tests/cases/noise_lengths.toml"
 stack = "tests/cases/stacks/asap7_kit.toml"
+drivers = ["INVx1_ASAP7_75t_R"]
 receiver = "INVx1"
-layers = ["M4"]
-pade = "paper"
-time_scale = true
+input_slew_ps = 20
+
+[[lines]]
+layer = "M4"
+lengths_um = [250, 1000]
 
 [bounds]
 peak_mv = 15

@@ -1,10 +1,10 @@
-# Sample whose pair drives itself
-drivers = ["INVx1_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]
-pairs = [["BUFx4_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]]
-input_slew_ps = 20
-lengths = "tests/cases/noise_lengths.toml"
+# Sample whose pair holds one cell twice
 stack = "tests/cases/stacks/asap7_kit.toml"
+drivers = ["INVx1_ASAP7_75t_R"]
 receiver = "INVx1"
-layers = ["M4"]
-pade = "paper"
-time_scale = true
+input_slew_ps = 20
+pairs = [["BUFx4_ASAP7_75t_R", "INVx1_ASAP7_75t_R"], ["BUFx4_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]]
+
+[[lines]]
+layer = "M4"
+lengths_um = [250]

@@ -1,0 +1,17 @@
+# Sample that lists M4 twice
+stack = "tests/cases/stacks/asap7_kit.toml"
+drivers = ["INVx1_ASAP7_75t_R"]
+receiver = "INVx1"
+input_slew_ps = 20
+
+[[lines]]
+layer = "M4"
+lengths_um = [250]
+
+[[lines]]
+layer = "M7"
+lengths_um = [250]
+
+[[lines]]
+layer = "M4"
+lengths_um = [1000]

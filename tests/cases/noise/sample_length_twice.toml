@@ -1,0 +1,13 @@
+# Sample that lists 1000 um twice on M7
+stack = "tests/cases/stacks/asap7_kit.toml"
+drivers = ["INVx1_ASAP7_75t_R"]
+receiver = "INVx1"
+input_slew_ps = 20
+
+[[lines]]
+layer = "M4"
+lengths_um = [250, 1000]
+
+[[lines]]
+layer = "M7"
+lengths_um = [250, 1000, 2400, 1000]

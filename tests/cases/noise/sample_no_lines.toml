@@ -1,0 +1,5 @@
+# Sample with no lines
+stack = "tests/cases/stacks/asap7_kit.toml"
+drivers = ["INVx1_ASAP7_75t_R"]
+receiver = "INVx1"
+input_slew_ps = 20

@@ -1,10 +1,0 @@
-# Sample whose pair names a driver outside the drivers list
-drivers = ["INVx1_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]
-pairs = [["BUFx4_ASAP7_75t_R", "XOR2x1_ASAP7_75t_R"]]
-input_slew_ps = 20
-lengths = "tests/cases/noise_lengths.toml"
-stack = "tests/cases/stacks/asap7_kit.toml"
-receiver = "INVx1"
-layers = ["M4"]
-pade = "paper"
-time_scale = true

@@ -1,0 +1,9 @@
+# Sample with a length of zero
+stack = "tests/cases/stacks/asap7_kit.toml"
+drivers = ["INVx1_ASAP7_75t_R"]
+receiver = "INVx1"
+input_slew_ps = 20
+
+[[lines]]
+layer = "M4"
+lengths_um = [0, 250]

@@ -12,11 +12,15 @@ received by ASAP7 cells, in two ways that are held against each other:
 - ngspice transistor-level runs of the same wires as a distributed RLC ladder
   with the kit's own cells as drivers and receivers.
 
-The driver cells enter the analytical model as Thevenin terms that are fitted
-to ngspice on a few training lengths and then judged on lengths that the fit
-never saw. The model's form, the paper's Pade fit with a fitted term that
-scales its peak time, was chosen after its results on those lengths had been
-seen, as the report "Peak-time forms of the noise model" records. Imtide also
+Each driver cell enters the analytical model through its own characterisation
+data, and nothing is fitted to a wire. The aggressor is the current of its
+`dc_current` tables with their Miller capacitances, driving a two-branch RC
+load that matches five driving-point moments of the coupled ladder, and the
+victim is held by the resistance of its own output stage at the glitch level.
+Every wire, layer and pair is therefore unseen by the model. The report
+"Three noise models side by side" (`reports/noise_forms.md`) sets this model
+beside the same drivers in ngspice and beside the fitted Thevenin terms of the
+first release. Imtide also
 characterises the driver cells in ngspice and writes their Liberty per corner,
 which OpenSTA and Yosys read. The method, its readings of the paper and the
 measured reasons for each departure are in `doc/design_review.rst`.
@@ -27,7 +31,7 @@ Run both from the project root.
 
 | Command | What it does |
 |---|---|
-| `make run` | installs what is missing, builds, characterises BUFx4 and INVx1 at tt into `build/lib-study/`, runs the default study (1000 um of M7 between BUFx4 and INVx1 at tt, with the driver models it builds in run `study-models-tt`), then writes its SPEF and reads it into OpenSTA over that Liberty |
+| `make run` | installs what is missing, builds, characterises BUFx4 and INVx1 at tt into `build/lib-study/` (run `char-study-tt`), runs the default study from that run's data (BUFx4 on INVx1, 1000 um of M7 at tt, INVx1 receivers), then writes its SPEF and reads it into OpenSTA over that Liberty |
 | `make test` | installs what is missing, builds, runs the unit tests and the tests of the mapping check, checks `signoff/pending`, runs the CI noise bench, characterises the CI sample of driver cells and writes their Liberty at tt, ss and ff, maps a small design onto each library and reads SPEF pairs over it, runs `signoff run signoff/imtide.toml`, then prints `signoff/pending` |
 
 Both default `FLOW_HOME` to `/opt/orfs/flow` and `PDK_ROOT` to `/opt/pdk`
@@ -43,8 +47,9 @@ that the make targets call:
 
 | Subcommand | What it does |
 |---|---|
-| `study` | analytical and ngspice glitch of one net, both edges, with every input and its source, from the study's own driver models in run `study-models-<corner>` (built or extended for its driver), or from the run that `--models` names |
-| `bench noise` | the driver fit and its judgement on unseen lengths, per corner; its driver models go to its own run folder |
+| `study` | analytical and ngspice glitch of one net between an aggressor and a victim driver, both edges, with every input and its source, the drivers taken from the characterisation run that `--characterisation` names |
+| `bench noise` | the table-driven model against ngspice on every point of a sample (same-cell and mixed pairs, layers and lengths), per corner, with the drivers read from the characterisation run that `--characterisation` names |
+| `bench forms` | the same points with the table-driven drivers in ngspice and with the fitted Thevenin terms of the first release, for `reports/noise_forms.md` |
 | `pending` | refuses a `signoff/pending` whose rows would excuse an accuracy gate, or whose noise rows lack their check or figure |
 | `wire` | the multilevel thermal profile of a line and its heated segment list |
 | `characterise` | ngspice characterisation of driver cells at one corner: the data of every arc in the run folder and the Liberty in `build/lib/<corner>/` |
@@ -75,8 +80,12 @@ specification's kind, kit, corners and bounds are in
 `signoff/imtide.limits.toml`, an equal copy of the locked file, which both
 configurations include and which is never edited. A row under the name of a
 configuration may never name an accuracy row, `arcs` or `reference`, and
-`make test` stops when one does. How the noise rows of drivers and pairs are
-written is in `doc/noise_study.md`.
+`make test` stops when one does. A noise row excuses one check (`noise_peak`
+or `noise_time`) of one case in one layer class, for example
+`drivers:noise_time:INVx1_ASAP7_75t_R/tt/rise/M2-M3` or
+`pairs:noise_peak:BUFx4_ASAP7_75t_R+INVx1_ASAP7_75t_R/ss/fall/M6-M7`, and its
+reason begins with "up to X mV" or "up to X times its bound", the largest
+error that the row allows.
 
 ## What you need
 
@@ -99,8 +108,8 @@ Every package named for the project was served by Debian.
 | `src/spice` | deck rendering, the ngspice worker pool and its cache |
 | `src/deck` | corner settings, cell uses and instance lines, run folders, and the coupled and linear ladder decks |
 | `src/char` | characterisation of the driver cells: arcs, pin capacitance, tables, DC sweeps, power, the checks between grid points and the data file |
-| `src/model` | equations 22 to 29 and the driver model: ladder moments, Pade fit, driver terms, their start runs and fit |
-| `src/bench` | the noise bench, the single-net study, the paper's Table 2 bench, the deck cost bench and the pending-list reader |
+| `src/model` | equations 22 to 29 and the driver models: ladder moments, Pade fits, the table-driven driver with its Foster load and R_d iteration, its behavioural ngspice deck, and the Thevenin terms of the first release with their start runs and fit |
+| `src/bench` | the noise bench, the comparison of noise models, the single-net study, the paper's Table 2 bench, the deck cost bench and the pending-list reader |
 | `src/format` | SPEF and Verilog of a coupled pair, and the Liberty writer |
 | `synth/` | Yosys script and the mapping check of each written library |
 | `sta/` | OpenSTA scripts: the SPEF read and the timing of the mapped design |

@@ -2,153 +2,160 @@
 
 A noise study tells you how large a glitch a switching aggressor couples onto a
 quiet victim wire, and when it peaks, for a pair of parallel wires of one
-length on one ASAP7 metal layer. The same kit cell drives both wires, and an
-INVx1 of the same flavour receives each far end. The victim's driver holds its
-wire at the rail that the aggressor leaves, so the glitch moves toward the
-middle of the supply.
+length on one ASAP7 metal layer. You choose three cells: the aggressor driver,
+the victim driver and the receiver that sits at both far ends. The victim's
+driver holds its wire at the rail that the aggressor leaves, so the glitch
+moves toward the middle of the supply.
 
-Imtide gives the glitch twice: from the analytical model, and from an
-ngspice run of the same segment list with the kit's transistor netlists. The model needs the driver's Thevenin terms, which the noise bench
-fits to ngspice for each cell, corner and edge.
+Imtide gives the glitch twice. The analytical model builds both drivers from
+the cells' own characterisation data, and nothing in it is fitted to a wire.
+The reference is an ngspice run of the same segment list with the kit's
+transistor netlists of all three cells. Every wire, layer and pair is therefore
+unseen by the model, and you can study any two cells of the characterised
+library on any layer of the stack file.
 
-## Commands
+## Studying a pair
 
-Run every command from the project root.
-
-| Command | Result |
-|---|---|
-| `build/cmake/bin/imtide study --corner tt --layer M7 --length 1000 --driver BUFx4_ASAP7_75t_R` | one net, both edges: the glitch table on standard output and in `build/reports/study/study.md` |
-| `build/cmake/bin/imtide bench noise --corner tt --run ci-noise-tt` | the CI sample of `tests/cases/noise_sample.toml`: figures on standard output, the report and the driver models in `build/reports/ci-noise-tt/` |
-| `make run` | characterises BUFx4 and INVx1 at tt into `build/lib-study/` (run `char-study-tt`), runs the default study above, then writes its SPEF and reads it into OpenSTA over that Liberty; `JOBS` sets the ngspice workers of every step |
-| `make full` | the bench on all 21 drivers at tt, ss and ff, then `signoff run signoff/imtide_full.toml` |
-
-Every run empties its folder under `build/reports/` before it starts, so a
-run that fails leaves no report of an earlier one. The bench exits with a
-non-zero status when any ngspice point fails.
-
-The bench writes its driver models to `drivers_<corner>.json` in its own run
-folder, with the sample, Pade form, input slew and stack that made them. By
-default the study reads its own models in run `study-models-<corner>`. Where
-that file lacks the study's driver, the study runs the bench again on the
-drivers that the file held and the new one, with no pairs, and the bench
-report says how the sample was cut (cached decks are not simulated again).
-The first study on a fresh clone therefore builds the models of its driver,
-and a second study with another driver adds that driver. With `--models RUN`
-the study reads the models of another run, for example `ci-noise-tt` after
-`make test`, and stops when that run has none. It never writes into a run of
-another command. The study report names the models' run, the drivers they
-were fitted to, the sample, the layers, and the training and unseen lengths.
-A model file whose form, time scale, slew, stack or receiver differ from the
-study's own is refused.
-
-The commands read the kit from `FLOW_HOME` and `PDK_ROOT`. The make targets
-set them to `/opt/orfs/flow` and `/opt/pdk` when your shell does not. When
-you run `build/cmake/bin/imtide` yourself, export both first, or it stops at
-once:
+Run every command from the project root. First characterise the three cells
+at the corner into one run of your own, and give each cell once:
 
 ```
-imtide: environment variable FLOW_HOME is not set: export FLOW_HOME as the OpenROAD flow folder that holds platforms/asap7 before you run imtide, or run it through make, which sets FLOW_HOME=/opt/orfs/flow and PDK_ROOT=/opt/pdk when they are unset
+build/cmake/bin/imtide characterise --corner tt --cells NAND2x1_ASAP7_75t_R XOR2x1_ASAP7_75t_R INVx1_ASAP7_75t_R \
+  --run char-pair-tt --library-folder build/lib-pair
 ```
 
-The study answers from fitted terms only, for an arc that met both bounds on
-every unseen length and a net inside the layers and lengths that the run
-judged (M4 and M7, 150 to 2000 um in CI). Outside that span, or for an arc
-that missed, the model columns say why there is no figure and the study exits
-with status 1. An edge whose ngspice point fails gives "failed" and the
-ngspice message in its columns, the other edge is still reported, and the
-study exits with status 1.
+The data go to `build/reports/char-pair-tt/characterisation_tt.json`. Give a
+library folder so that the Liberty of these cells does not replace the CI
+sample's library in `build/lib/`. Then run the study on that run:
 
-## Inputs
+```
+build/cmake/bin/imtide study --aggressor NAND2x1_ASAP7_75t_R --victim XOR2x1_ASAP7_75t_R \
+  --receiver INVx1_ASAP7_75t_R --layer M4 --length 2000 --corner tt --characterisation char-pair-tt
+```
 
-Every report lists each input with its value and where it came from.
+The report is printed and written to `build/reports/study/study.md`. The
+study empties its own report folder before it runs, so a study that fails
+leaves no report of an earlier one. It stops before that, with the file named,
+when the characterisation run has no data of the corner (the message lists
+the corners it holds), when the file holds another corner, or when it lacks one
+of the three cells (the message lists the cells it holds).
 
-| Input | Source |
-|---|---|
-| Wire width and spacing | the ASAP7 technology LEF |
-| Thickness and dielectric height | the stack file, `tests/cases/stacks/asap7_kit.toml` (t = h = 2w) |
-| Permittivity, resistivity at 0 C, temperature coefficient | the paper's values (Table 1 and Section 2) unless the stack file sets them |
-| Supply, temperature, delay and slew thresholds | the header of the corner's shipped Liberty file |
-| Wire temperature | the corner's temperature, unless one is stated |
-| Input slew of the aggressor driver | the sample file (20 ps, 10 to 90 %) |
-| Receiver pin capacitance | charge over swing of the receiver's input, from its own ngspice run |
+`make run` does both steps for BUFx4 on INVx1 with INVx1 receivers, 1000 um of
+M7 at tt, into run `char-study-tt` and the library folder `build/lib-study/`,
+and then writes the SPEF of the pair and reads it into OpenSTA over that
+Liberty. Set `STUDY_AGGRESSOR`, `STUDY_VICTIM` and `STUDY_RECEIVER` to study
+other cells, and `JOBS` for the ngspice workers of every step.
 
-The wire is cut into n equal RLC segments, where n is the least count that
-keeps each segment's delay, sqrt(L C) with C = Cg + 2 Cc, under a tenth of the
-fastest edge on the net, and never fewer than 20.
-
-## Driver terms
-
-| Term | Meaning | Start value |
+| Option | Default | Meaning |
 |---|---|---|
-| R_th | output resistance of the aggressor driver | VDD/2 over the cell's DC output current at VDD/2 |
-| t_r | ramp time at the driver output | unloaded 10 to 90 % slew over 0.8 |
-| t0 | input threshold to ramp start | unloaded delay less half of t_r |
-| R_d | holding resistance of the victim driver | a 1 % step at the quiet output over the current it draws |
-| kappa | scale of the Pade peak time | 0 |
+| `--aggressor` | `BUFx4_ASAP7_75t_R` | cell that drives the switching wire |
+| `--victim` | the aggressor | cell that holds the quiet wire |
+| `--receiver` | `INVx1_ASAP7_75t_R` | cell at both far ends |
+| `--layer` | `M7` | metal layer |
+| `--length` | 1000 | line length in um |
+| `--corner` | `tt` | `tt`, `ss` or `ff` |
+| `--characterisation` | none, required | run under `build/reports/` whose characterisation data of the corner hold the three cells |
+| `--stack` | `tests/cases/stacks/asap7_kit.toml` | stack file |
+| `--run` | `study` | report folder under `build/reports/` |
+| `-j` | the core count | ngspice workers |
 
-The bench fits the five terms by Levenberg-Marquardt to the ngspice peak and
-peak time on 100, 400 and 1600 um of M4 and M7, each residual weighed by its
-bound, and then judges the fit on 150, 250, 600, 1000 and 2000 um. The bounds
-are the specification's (15 mV, and 5 % or 2 ps, whichever is larger). They
-are fixed in the code, and a sample file that sets `[bounds]` is refused. An
-arc (cell, corner and edge) that meets both bounds on every unseen length is
-written to the driver models.
+The input slew of the aggressor is the noise bench's (20 ps, 10 to 90 %, from
+`tests/cases/noise_sample.toml`). The commands read the kit from `FLOW_HOME`
+and `PDK_ROOT`. The make targets set them to `/opt/orfs/flow` and `/opt/pdk`
+when your shell does not, and when you run `build/cmake/bin/imtide` yourself
+you must export both first.
 
-Each check of an arc or a pair that misses must stand in `signoff/pending`
-under its own key, with the largest error that it may reach at the start of
-its reason:
+## Reading the report
 
-```
-drivers:noise_time:INVx1_ASAP7_75t_R/ss/fall   up to 2.31 times its bound on M7 250 um ...
-pairs:noise_peak:BUFx4_ASAP7_75t_R+INVx1_ASAP7_75t_R/tt/rise   up to 35.4 mV on M7 600 um ...
-```
+The report first lists every input with its value and where it came from,
+then the wire's per-unit-length values, then one row per edge of the
+aggressor's output for the glitch and one for the model's own terms.
 
-A row excuses only the check that it names (`noise_peak` or `noise_time`).
-The arc is still judged on the other one, and the listed check is held to the
-figure in the row, so an error that grows past it fails. The bench prints the
-row that a new miss would need. A row that cannot be read (an unknown check, a
-missing figure, a pair under `drivers:`) stops the bench. Rows under `draw:`
-record what a random draw of lengths found and excuse nothing.
+| Part | Contents |
+|---|---|
+| Inputs | layer width and spacing (technology LEF), thickness and dielectric height (stack file), permittivity and resistivity (stack file or the paper's values), wire temperature (the corner's), input slew, the aggressor's arc and the victim's holding arc, and the receiver's pin capacitance, each with its source |
+| Wire | R, L, M, Cg and Cc per um, and M / L |
+| Glitch | segment count; model and ngspice peak; peak error; model and ngspice peak time; time error; and the time of the highest sample of each |
+| Model terms | stage count of the aggressor, its own delay and the load at which it was taken, the input shift, the victim's held rail, R_d and its secant steps, the near-end glitch, C_f, the two-branch load, and the integration step and step count |
 
-A cell with more than one input is switched through its first input, and the
-other inputs hold the first state, in binary order, that lets the output
-follow it. The report names the input and the state (for example
-`A, B=1` for NAND2x1).
+Times run from the 50 % crossing of the aggressor driver's input. Errors are
+the model less ngspice. The peak bound is 15 mV, and the time error is given
+as a share of its bound (5 % of the ngspice time or 2 ps, whichever is
+larger), so a magnitude above 1 misses it.
 
-## Reading the bench report
+An edge whose model fails gives "failed" and the reason below the table, and
+an edge whose ngspice point fails gives "failed" with the deck, the point and
+the ngspice message. The other edge is still reported, and the study exits
+with status 1. A failed figure never takes a default.
 
-`noise_<corner>.md` holds three parts. The first table gives each arc's start
-and fitted terms. The second gives every point: ngspice peak and peak time,
-the model's, the peak error in mV and the time error as a share of its bound
-(1 is the bound). A point without a figure (a failed run or an unstable fit)
-has empty cells and its reason in the status column, in the CSV too. Times run
-from the 50 % crossing of the aggressor driver's input to the extremum of the
-victim's far end. The last table gives, for each arc and pair, how each check
-was judged: its worst error, and for a listed check the figure of its row.
+## How the model is built
 
-Pairs of two different drivers use the fitted terms of the aggressor and the
-holding resistance of the victim's own fit, and are judged like the arcs. The
-fitted terms are fit parameters of one cell, and they combine poorly across
-cells: every pair of the CI sample misses, and each check that misses stands
-on the pending list.
+The aggressor is switched through its first input, and the other inputs hold
+the first state, in binary order, that lets the output follow it. The report
+names the arc (for example `A, B=1` for NAND2x1). The output current of each
+channel-connected block is read from its `dc_current` table, bilinear in input
+and output voltage, with the Miller capacitance of the block's own output
+edge. A single-stage cell is one such block. BUFx4 and the two-stage arcs of
+XOR2x1 chain the first block into the internal node, which carries its own
+capacitance from the characterisation data, and the last block into the
+output. The input ramp has the bench's slew and is shifted so that the
+table-driven cell meets its own delay from the delay table at the smallest
+grid load. A voltage outside a table's grid stops the net with the cell, the
+axis and the value named.
 
-The bench prints these figures, which `signoff/imtide.toml` holds to their
-bounds:
+The aggressor drives a two-branch RC load in Foster form that matches the
+first five driving-point moments of the coupled ladder, with the victim held by
+R_d and both far ends loaded by C_f. A match whose elements are not all
+positive fails the edge. The near-end waveform is integrated against that load
+by the trapezoidal rule at a fixed step of a thousandth of the expected
+near-end transition, with at most 400,000 steps. The waveform is then written
+as a sum of ramps and carried to the victim's far end by the delayed Pade form
+of the ladder's transfer from a forced aggressor near end. An unstable fit
+fails the edge, and no other form stands in for it.
 
-| Figure | Bound | Meaning |
-|---|---|---|
-| `noise_peak_error_mv` | 15 | worst peak error over the unseen lengths of every arc and pair, less the listed peak checks |
-| `noise_time_ratio` | 1 | worst peak-time error over the same points, as a share of 5 % or 2 ps, less the listed time checks |
-| `noise_unstable_fits` | 0 | points whose fitted model has a pole with a real part of zero or more |
-| `noise_points_failed` | 0 | ngspice points that failed |
-| `noise_arcs_judged` | at least 1 | arcs of the sample that no row names |
-| `noise_stale_pending` | 0 | listed checks that now meet their bound, whose rows must go |
-| `noise_grown_rows` | 0 | listed checks whose error is past the figure of their row |
+R_d is read from the `dc_current` table of the victim's output stage in its
+holding state, as the excursion from the held rail over the current that the
+stage sinks against it, at the predicted near-end glitch level. That glitch
+comes from the linear ladder itself, stepped by the trapezoidal rule with the
+aggressor's near end forced by the model's waveform, because low-order fits of
+the near-end transfer are unstable on long lines. Because the glitch depends on
+R_d, the two are iterated by secant steps until R_d moves by less than 1e-9
+relative, at most 20 times. The output axis of the tables steps by a tenth of
+VDD, so below that excursion R_d is the chord of the first interval. C_f is the pin capacitance of the
+receiver's switching input from the same data, rising on a rising aggressor
+and falling on a falling one.
 
-The two error figures cover the unseen points that have values. A point
-without one is either unstable or failed, and counts in the row that holds
-that count at zero. When no judged point has a value, the error figures print
-as `nan` and fail.
+The peak is the largest excursion of the victim's far end from its rail. On
+long lines that extremum is flat, so the peak time is the midpoint of the two
+times at which the excursion lies within 1 mV of it, interpolated between time
+points, in the model and in ngspice alike.
+
+## The ngspice reference
+
+The transistor deck is the noise bench's coupled ladder with the three cells'
+netlists. The wire is cut into n equal RLC segments, where n is the least
+count that keeps each segment's delay, sqrt(L C) with C = Cg + 2 Cc, under a
+tenth of the fastest edge on the net, and never fewer than 20. The fastest edge
+is the input slew or the aggressor's unloaded output slew, whichever is
+smaller. The stop time and the largest step are set by count from the
+aggressor's own start runs (its unloaded delay and slew and its output current)
+and take nothing from the model. A point whose peak falls at its stop time, or
+whose far end still lies inside its 1 mV window there, fails.
+
+## Example
+
+The steps of `make run`, run one by one with `-j 2`, gave these figures in run
+`study` on characterisation run `char-study-tt` (BUFx4 on INVx1 with INVx1
+receivers, 1000 um of M7 at tt):
+
+| Edge | Model peak (mV) | ngspice peak (mV) | Model time (ps) | ngspice time (ps) | Time error (share of bound) | R_d (ohm) | Secant steps |
+|---|---|---|---|---|---|---|---|
+| rise | 281.98 | 279.47 | 323.8 | 311.9 | +0.761 | 2285.7 | 5 |
+| fall | 299.12 | 297.59 | 331.0 | 327.7 | +0.203 | 3203.2 | 5 |
+
+The characterisation of the two cells took 29 s of wall time with
+`--no-cache`, and the same study took 2.1 s in a build folder whose cache was
+empty.
 
 ## The pending list
 
