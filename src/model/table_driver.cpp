@@ -257,14 +257,13 @@ PeakWindow peak_window(const Samples& excursion, double window, double delay) {
     return result;
 }
 
-SlopeFilter::SlopeFilter(const Pade& pade, double step, double a1) : a0_(pade.a0), a1_(a1) {
+SlopeFilter::SlopeFilter(const Pade& pade, double step) : a0_(pade.a0) {
     if (!(pade.b1 > 0) || !(pade.b2 > 0) || !(step > 0))
         throw Error(fmt::format("slope filter needs b1 {:.4g} s and b2 {:.4g} s^2 and its step {:.4g} s positive", pade.b1, pade.b2,
                                 step));
 
     // Scale the derivative by sqrt(b2) so that the step's matrix stays near unity
     const double scale = std::sqrt(pade.b2);
-    scale_ = scale;
     Eigen::Matrix3d system = Eigen::Matrix3d::Zero();
     system(0, 1) = 1 / scale;
     system(1, 0) = -1 / scale;
@@ -285,7 +284,7 @@ double SlopeFilter::advance(double slope) {
     return value();
 }
 
-double SlopeFilter::value() const { return a0_ * state_[0] + a1_ * state_[1] / scale_; }
+double SlopeFilter::value() const { return a0_ * state_[0]; }
 
 namespace {
 
@@ -365,8 +364,7 @@ std::optional<double> crossing(const Samples& samples, double level) {
 
 }  // namespace
 
-Drive drive_load(const TableDriver& driver, const FosterLoad& load, double input_slew, double shift, double vdd, double step,
-                 double stop) {
+Drive drive_load(const TableDriver& driver, const FosterLoad& load, double input_slew, double shift, double step, double stop) {
     Drive drive;
     if (!(step > 0) || !(stop > 0)) throw Error(fmt::format("drive of {} needs a positive step and stop", driver.cell));
     const double count = std::ceil(stop / step);
@@ -375,7 +373,6 @@ Drive drive_load(const TableDriver& driver, const FosterLoad& load, double input
         return drive;
     }
     const int steps = static_cast<int>(count);
-    (void)vdd;
 
     try {
         Circuit circuit(driver, load);
@@ -441,7 +438,7 @@ double input_shift(const TableDriver& driver, double input_slew, double vdd) {
     const double span = full + driver.own_delay;
     const double step = span / TableLimits::steps_per_transition;
     const double stop = reference + full + 20 * span;
-    const Drive drive = drive_load(driver, load, input_slew, reference, vdd, step, stop);
+    const Drive drive = drive_load(driver, load, input_slew, reference, step, stop);
     if (!drive.ok) throw Error(fmt::format("{} arc {} into {:.4g} F: {}", driver.cell, driver.arc, load.capacitance, drive.reason));
     const std::optional<double> half = crossing(drive.near, 0.5 * vdd);
     if (!half)
@@ -517,7 +514,7 @@ Pass model_pass(const wire::SegmentList& line, const TableCase& item, double hol
 
     // Lengthen the run until the window has closed behind the extremum
     for (;;) {
-        const Drive drive = drive_load(driver, pass.load, item.input_slew, shift, item.vdd, pass.step, stop);
+        const Drive drive = drive_load(driver, pass.load, item.input_slew, shift, pass.step, stop);
         if (!drive.ok) {
             pass.reason = drive.reason;
             return pass;

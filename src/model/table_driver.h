@@ -97,18 +97,17 @@ struct PeakWindow {
 };
 PeakWindow peak_window(const Samples& excursion, double window, double delay = 0);
 
-// Linear two-pole filter of a Pade fit on a uniform grid: the output
-// a0 x + a1 x' of b2 x'' + b1 x' + x = s, with s the slope of the
-// piecewise-linear input, advanced exactly over each step. The delayed form
-// has no a1; the near end's step glitch takes one.
+// Linear two-pole filter of a delayed Pade fit on a uniform grid: the output
+// a0 x of b2 x'' + b1 x' + x = s, with s the slope of the piecewise-linear
+// input, advanced exactly over each step
 class SlopeFilter {
 public:
-    SlopeFilter(const Pade& pade, double step, double a1 = 0);
+    SlopeFilter(const Pade& pade, double step);
     double advance(double slope);   // returns the output at the end of the step
     double value() const;
 
 private:
-    double a0_ = 0, a1_ = 0, scale_ = 1;
+    double a0_ = 0;
     double phi_[2][2] = {}, gamma_[2] = {};
     double state_[2] = {};
 };
@@ -161,8 +160,7 @@ struct Drive {
     std::string reason;
     Samples near;
 };
-Drive drive_load(const TableDriver& driver, const FosterLoad& load, double input_slew, double shift, double vdd, double step,
-                 double stop);
+Drive drive_load(const TableDriver& driver, const FosterLoad& load, double input_slew, double shift, double step, double stop);
 
 // Glitch of one line with the table-driven aggressor and the victim held by
 // its own table, iterated on R_d

@@ -133,7 +133,7 @@ const BufferPoint& buffer_point() {
     const double transition = full + 0.5 * point->vdd / on_current * moments.admittance[1];
     point->step = transition / TableLimits::steps_per_transition;
     point->stop = point->shift + full + 4 * transition;
-    const Drive drive = drive_load(point->driver, point->load, kSlew, point->shift, point->vdd, point->step, point->stop);
+    const Drive drive = drive_load(point->driver, point->load, kSlew, point->shift, point->step, point->stop);
     if (!drive.ok) throw Error("drive: " + drive.reason);
     point->near = drive.near;
     std::cout << fmt::format("  {} segments, C_f {:.4f} fF, shift {:.3f} ps, step {:.4f} ps, {} samples\n", point->line.segments.size(),
@@ -236,7 +236,7 @@ TEST(Behavioural, NearEndOfTheBufferAgainstTheLadder) {
 // Twice the load or the other edge in the model must fail the same run
 TEST(Behavioural, WrongLoadOrEdgeFails) {
     const BufferPoint& point = buffer_point();
-    const Drive doubled = drive_load(point.driver, scaled(point.load, 2), kSlew, point.shift, point.vdd, point.step, point.stop);
+    const Drive doubled = drive_load(point.driver, scaled(point.load, 2), kSlew, point.shift, point.step, point.stop);
     ASSERT_TRUE(doubled.ok) << doubled.reason;
     const std::vector<std::string> heavy = near_end_misses(point.run, point.spec, doubled.near);
     std::cout << "  doubled load: " << heavy.size() << " misses\n";
@@ -244,7 +244,7 @@ TEST(Behavioural, WrongLoadOrEdgeFails) {
     EXPECT_FALSE(heavy.empty());
 
     const TableDriver falling = table_driver(fixture(), kBuffer, "A", {}, false, kSlew, point.vdd);
-    const Drive swapped = drive_load(falling, point.load, kSlew, point.shift, point.vdd, point.step, point.stop);
+    const Drive swapped = drive_load(falling, point.load, kSlew, point.shift, point.step, point.stop);
     ASSERT_TRUE(swapped.ok) << swapped.reason;
     const std::vector<std::string> other = near_end_misses(point.run, point.spec, swapped.near);
     std::cout << "  swapped edge: " << other.size() << " misses\n";

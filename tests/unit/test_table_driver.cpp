@@ -570,7 +570,7 @@ TEST(TableDriverFixture, ChainedBufferStaysOnTheGrid) {
                 const double middle = shift + 20e-12;
                 const double stop = middle + delay + 8 * slew;
                 Drive drive;
-                ASSERT_NO_THROW(drive = drive_load(driver, capacitance, input_slew, middle, vdd, step, stop));
+                ASSERT_NO_THROW(drive = drive_load(driver, capacitance, input_slew, middle, step, stop));
                 ASSERT_TRUE(drive.ok) << corner << " " << load << " F: " << drive.reason;
                 ASSERT_FALSE(drive.near.voltage.empty());
                 const double last = drive.near.voltage.back(), rail = rise ? vdd : 0.0;

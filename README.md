@@ -37,9 +37,9 @@ Run both from the project root.
 Both default `FLOW_HOME` to `/opt/orfs/flow` and `PDK_ROOT` to `/opt/pdk`
 when your shell does not set them, and `JOBS` (the core count by default)
 sets the compiler jobs and the ngspice workers of every step. On a fresh clone
-with an empty `HOME` and no kit variables, `make run JOBS=3` took 6 min 44 s
-on this machine, the build included (run `make-run-issue19`, on commit
-755b79b). Run outside make, `build/cmake/bin/imtide` needs both variables
+with an empty `HOME` and no kit variables, `make run JOBS=3` took 6 min 39 s
+on three cores of this machine, the build included (run `make-run-issue20`, on
+commit cf5f548). Run outside make, `build/cmake/bin/imtide` needs both variables
 exported and says so when one is missing.
 
 The command `build/cmake/bin/imtide` has these subcommands beside the ones

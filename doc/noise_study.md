@@ -144,18 +144,16 @@ whose far end still lies inside its 1 mV window there, fails.
 
 ## Example
 
-The steps of `make run`, run one by one with `-j 2`, gave these figures in run
+`make run JOBS=3` on a fresh clone of commit cf5f548 gave these figures in run
 `study` on characterisation run `char-study-tt` (BUFx4 on INVx1 with INVx1
-receivers, 1000 um of M7 at tt):
+receivers, 1000 um of M7 at tt, run `make-run-issue20`):
 
 | Edge | Model peak (mV) | ngspice peak (mV) | Model time (ps) | ngspice time (ps) | Time error (share of bound) | R_d (ohm) | Secant steps |
 |---|---|---|---|---|---|---|---|
 | rise | 281.98 | 279.47 | 323.8 | 311.9 | +0.761 | 2285.7 | 5 |
 | fall | 299.12 | 297.59 | 331.0 | 327.7 | +0.203 | 3203.2 | 5 |
 
-The characterisation of the two cells took 29 s of wall time with
-`--no-cache`, and the same study took 2.1 s in a build folder whose cache was
-empty.
+The whole of `make run`, the build included, took 6 min 39 s on three cores.
 
 ## The pending list
 

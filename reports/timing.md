@@ -41,7 +41,7 @@ The finer step gives 2.7 times as many time points and costs 3.2 times as long. 
 
 ## Estimate for the noise sample
 
-The bench also prices every single-driver ladder point of `tests/cases/noise_sample.toml` at tt (INVx1, INVx2, BUFx4, NAND2x1 and XOR2x1 drivers, M4 and M7, 8 lengths, both edges). These points were not run. Their stop times come from the same bound and the start runs of this run, their time points are the stop time over the largest step, and their cost is the line through the two coupled-ladder rows (0.053 s per point plus 0.479 ms per time point). The pair points of the sample are not priced.
+The bench also priced every single-driver ladder point of `tests/cases/noise_sample.toml` as it stood at that run, at tt (INVx1, INVx2, BUFx4, NAND2x1 and XOR2x1 drivers, M4 and M7, 8 lengths, both edges). The sample has since become nine cases on M2, M4, M7 and M9 (198 points a corner), whose bench prints its own price as `noise_time_points`: 539485, 727842 and 464516 time points at tt, ss and ff (runs `issue20-noise-tt`, `-ss` and `-ff`). These points were not run. Their stop times come from the same bound and the start runs of this run, their time points are the stop time over the largest step, and their cost is the line through the two coupled-ladder rows (0.053 s per point plus 0.479 ms per time point). The pair points of the sample are not priced.
 
 | Driver | Layer | Points | Time points | Longest stop time (ps) | One-core seconds |
 |---|---|---|---|---|---|
