@@ -11,7 +11,7 @@ Rows 46 to 50 come from building the driver cells' Liberty, rows 51 and
 52 from running it on the whole library, and rows 53 to 56 from holding the
 written Liberty to second ngspice decks and from a probe of the characterise
 command. Rows 57 and 58 come from a run of ``make run`` as a new user would
-make it and from a second random draw of lengths, and rows 59 to 63 from
+make it and from a second random draw of lengths, and rows 59 to 64 from
 building the table-driven driver model.
 
 A part that is not built yet is marked so, and its case stands on
@@ -730,11 +730,13 @@ A part that is not built yet is marked so, and its case stands on
    * - 60
      - The model's peak time runs late against the transistor deck by a
        median of 8.0 % on M2, 5.3 % on M4, 3.9 % on M7 and 2.8 % on M9 at tt,
-       while every peak lies within 12 mV. With the receivers at both far
+       on 195 of the 198 points, while every peak lies within 12 mV (run
+       ``issue20-noise-tt``). With the receivers at both far
        ends replaced by their pin capacitance, the transistor deck of INVx1
        on itself, rising, on 1000 um of M2 moves its window midpoint from
        845.3 ps to 903.3 ps, where the model gives 912.7 ps and the same
-       table-driven driver into the full ladder in ngspice 911.5 ps. The
+       table-driven driver into the full ladder in ngspice 903.1 ps (run
+       ``forms-issue20-tt``). The
        receiver's own Miller feedback pulls the flat top of the glitch down
        early, which a millivolt window magnifies.
      - serious
@@ -777,3 +779,15 @@ A part that is not built yet is marked so, and its case stands on
        precision and its edges are the crossings of the excess over it, and
        every coupled-ladder point prints at a tenth of its largest step.
      - ``NoiseWindow.*``; run ``issue20-noise-ff`` (no failed point)
+   * - 64
+     - The design expects the two-branch load to stay within 0.75 mV and 0.11
+       of the time bound of the same drivers into the full ladder. On the CI
+       sample the table model and that ngspice run differ by up to 1.76 mV
+       and 0.71 of the time bound, the largest on BUFx4 falling on 1000 um
+       of M9, so the table model meets 110, 163 and 76 of 198 points at tt,
+       ss and ff where the behavioural run meets 138, 173 and 108.
+     - moderate
+     - None in this change. The gap is measured at every point of every
+       corner, and part of it is the near-end capacitance of row 61.
+     - ``reports/noise_forms.md`` (runs ``forms-issue20-tt``, ``-ss`` and
+       ``-ff``)

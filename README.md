@@ -18,11 +18,11 @@ data, and nothing is fitted to a wire. The aggressor is the current of its
 load that matches five driving-point moments of the coupled ladder, and the
 victim is held by the resistance of its own output stage at the glitch level.
 Every wire, layer and pair is therefore unseen by the model. The report
-"Three noise models side by side" (`reports/noise_forms.md`) sets this model
-beside the same drivers in ngspice and beside the fitted Thevenin terms of the
-first release. Imtide also
-characterises the driver cells in ngspice and writes their Liberty per corner,
-which OpenSTA and Yosys read. The method, its readings of the paper and the
+"Three noise models on the noise bench's points" (`reports/noise_forms.md`)
+sets this model beside the same drivers in ngspice and beside the fitted
+Thevenin terms of the first release. Imtide also characterises the driver
+cells in ngspice and writes their Liberty per corner, which OpenSTA and Yosys
+read. The method, its readings of the paper and the
 measured reasons for each departure are in `doc/design_review.rst`.
 
 ## Commands
@@ -32,7 +32,7 @@ Run both from the project root.
 | Command | What it does |
 |---|---|
 | `make run` | installs what is missing, builds, characterises BUFx4 and INVx1 at tt into `build/lib-study/` (run `char-study-tt`), runs the default study from that run's data (BUFx4 on INVx1, 1000 um of M7 at tt, INVx1 receivers), then writes its SPEF and reads it into OpenSTA over that Liberty |
-| `make test` | installs what is missing, builds, runs the unit tests and the tests of the mapping check, checks `signoff/pending`, runs the CI noise bench, characterises the CI sample of driver cells and writes their Liberty at tt, ss and ff, maps a small design onto each library and reads SPEF pairs over it, runs `signoff run signoff/imtide.toml`, then prints `signoff/pending` |
+| `make test` | installs what is missing, builds, runs the unit tests and the tests of the mapping check, checks `signoff/pending`, characterises the CI sample of driver cells and writes their Liberty at tt, ss and ff, runs the CI noise bench on that characterisation data, maps a small design onto each library and reads SPEF pairs over it, runs `signoff run signoff/imtide.toml`, then prints `signoff/pending` |
 
 Both default `FLOW_HOME` to `/opt/orfs/flow` and `PDK_ROOT` to `/opt/pdk`
 when your shell does not set them, and `JOBS` (the core count by default)
