@@ -251,6 +251,7 @@ std::string JudgedCase::name() const {
 NoiseVerdict judge_noise(const std::vector<JudgedCase>& cases, const std::map<std::string, NoiseExcuse>& excuses,
                          const std::string& corner) {
     NoiseVerdict verdict;
+    std::set<std::string> looked_up, judged_cases;
     for (const JudgedCase& item : cases) {
         CaseVerdict result;
         result.name = item.name();
@@ -275,6 +276,8 @@ NoiseVerdict judge_noise(const std::vector<JudgedCase>& cases, const std::map<st
             CheckVerdict& own = check == NoiseCheck::peak ? result.peak : result.time;
             Worst& total = check == NoiseCheck::peak ? verdict.peak_error : verdict.time_ratio;
             own.key = noise_excuse_key(check, item.aggressor, item.victim, corner, item.edge, item.group);
+            looked_up.insert(own.key);
+            judged_cases.insert(noise_excuse_key(check, item.aggressor, item.victim, corner, item.edge));
             const auto found = excuses.find(own.key);
             if (found == excuses.end()) {
                 if (own.worst.seen) total.take(own.worst.value, result.name + " " + own.worst.where);
@@ -288,6 +291,21 @@ NoiseVerdict judge_noise(const std::vector<JudgedCase>& cases, const std::map<st
         }
         if (!result.pair && !result.peak.limit && !result.time.limit) ++verdict.arcs_judged;
         verdict.cases.push_back(result);
+    }
+
+    // Count a row of a judged case and corner that names no layer class of
+    // the stack, such as one keyed without its class, because it would excuse
+    // nothing; a class that this sample does not run is left alone
+    std::set<std::string> classes;
+    for (int level = 1; level <= 9; ++level) classes.insert(layer_class_tag(fmt::format("M{}", level)));
+    for (const auto& [key, excuse] : excuses) {
+        if (looked_up.count(key)) continue;
+        for (const std::string& prefix : judged_cases) {
+            if (key != prefix && key.rfind(prefix + "/", 0) != 0) continue;
+            if (key != prefix && classes.count(key.substr(prefix.size() + 1))) continue;
+            verdict.unmatched.push_back(key);
+            ++verdict.stale;
+        }
     }
     return verdict;
 }
@@ -562,7 +580,7 @@ void predict_points(std::vector<Case>& cases, double input_slew, double vdd, int
         }
         try {
             point.model = model::predict_table(point.line, TableCase{&item.driver->driver, &item.holding->stage,
-                                                                     item.far_capacitance, input_slew, vdd});
+                                                                     item.far_capacitance, input_slew, vdd, item.driver->shift});
         } catch (const Error& error) {
             point.model = TablePrediction{};
             point.model.reason = error.what();
@@ -858,6 +876,9 @@ NoiseRun run_noise(const Setting& setting, const NoiseSample& sample, const Nois
     const std::vector<CaseVerdict>& verdicts = run.verdict.cases;
 
     // Tell what each case needs from the pending list
+    for (const std::string& key : run.verdict.unmatched)
+        std::cerr << fmt::format("noise: {} names a judged case but no layer class of the stack; key it by class or remove it\n",
+                                 key);
     for (size_t v = 0; v < verdicts.size(); ++v)
         for (bool peak : {true, false}) {
             const CaseVerdict& verdict = verdicts[v];

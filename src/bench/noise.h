@@ -154,9 +154,10 @@ struct NoiseVerdict {
     Worst peak_error;        // mV, over the checks that no row excuses
     Worst time_ratio;
     int arcs_judged = 0;     // same-cell arcs, each in one layer class, with no row
-    int stale = 0;
+    int stale = 0;           // listed and met, and rows of a judged case that name no judged check
     int grown = 0;
     std::vector<CaseVerdict> cases;
+    std::vector<std::string> unmatched;   // rows of a judged case and corner that no check looked up
 };
 NoiseVerdict judge_noise(const std::vector<JudgedCase>& cases, const std::map<std::string, NoiseExcuse>& excuses,
                          const std::string& corner);

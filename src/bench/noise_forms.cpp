@@ -494,8 +494,9 @@ FormsRun run_forms(const Setting& setting, const NoiseSample& sample, const Form
             return;
         }
         try {
-            prediction = model::predict_table(item.points[p].line, model::TableCase{&item.table.driver, &item.table.holding,
-                                                                                    item.table.far_capacitance, sample.input_slew, vdd});
+            prediction = model::predict_table(item.points[p].line,
+                                              model::TableCase{&item.table.driver, &item.table.holding, item.table.far_capacitance,
+                                                               sample.input_slew, vdd, item.table.shift});
         } catch (const Error& error) {
             prediction = TablePrediction{};
             prediction.reason = error.what();

@@ -220,31 +220,16 @@ int noise_study(const Setting& setting, const StudyOptions& options) {
     const std::vector<std::vector<spice::Result>> results = spice::run(decks, runner);
     for (size_t i = 0; i < rows.size(); ++i) {
         Row& row = rows[i];
-        const spice::Result& result = results[i].front();
-        if (!result.ok) {
-            row.failure = result.failure;
+        const LadderFigures figures = ladder_figures(results[i].front(), decks[i].name, row.edge == Edge::rise ? 0.0 : vdd,
+                                                     cases[i].stop_time, cases[i].max_step);
+        if (!figures.ok) {
+            row.failure = figures.failure;
             continue;
         }
-
-        // Refuse a point that lacks a measure or peaks at its stop time
-        std::string missing;
-        for (const char* name : {"tin", "vpeak", "tpeak", "twin_start", "twin_end"})
-            if (!result.measures.count(name)) missing += (missing.empty() ? "" : ", ") + std::string(name);
-        if (!missing.empty()) {
-            row.failure = fmt::format("deck {}, point {}: no measure {}", decks[i].name, result.tag, missing);
-            continue;
-        }
-        const double tin = result.measures.at("tin"), tpeak = result.measures.at("tpeak");
-        if (tpeak >= cases[i].stop_time - 2 * cases[i].max_step) {
-            row.failure = fmt::format("deck {}, point {}: noise peak at the stop time {:g} s", decks[i].name, result.tag,
-                                      cases[i].stop_time);
-            continue;
-        }
-        const double rail = row.edge == Edge::rise ? 0.0 : vdd;
         row.spice_ran = true;
-        row.peak = std::fabs(result.measures.at("vpeak") - rail);
-        row.time = 0.5 * (result.measures.at("twin_start") + result.measures.at("twin_end")) - tin;
-        row.sample_time = tpeak - tin;
+        row.peak = figures.peak;
+        row.time = figures.time;
+        row.sample_time = figures.sample_time;
         if (row.model.ok) row.error = model::point_error(row.model.peak, row.model.time, row.peak, row.time);
     }
 

@@ -555,7 +555,7 @@ TablePrediction predict_table(const wire::SegmentList& line, const TableCase& it
 
     try {
         // Put the input's 50 % point at the reference, the model's own at its shift from it
-        result.input_shift = input_shift(driver, item.input_slew, vdd);
+        result.input_shift = item.input_shift ? *item.input_shift : input_shift(driver, item.input_slew, vdd);
         const double full = item.input_slew / 0.8;
         const double reference = full + std::max(0.0, -result.input_shift);
         const double shift = reference + result.input_shift;

@@ -1,6 +1,7 @@
 // Table-driven drivers of the analytical noise model
 #pragma once
 
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -119,6 +120,7 @@ struct TableCase {
     double far_capacitance = 0;   // C_f, receiver pin at both far ends
     double input_slew = 0;        // s, 10 to 90 %
     double vdd = 0;
+    std::optional<double> input_shift;   // s, input_shift of the aggressor when the caller has it
 };
 
 // Counts that bound a point's work

@@ -644,3 +644,22 @@ TEST(Judge, LayerClassRowsExcuseTheirClass) {
     EXPECT_EQ(verdict.arcs_judged, 1);
     EXPECT_EQ(verdict.grown, 0);
 }
+
+// A row of a judged case keyed without its class, or with a class the stack
+// lacks, excuses nothing and counts as stale; a class outside the sample does not
+TEST(Judge, RowsWithoutAClassAreStale) {
+    std::cout << "whole-case and garbled-class rows are stale, a row on an unjudged class or corner is not\n";
+    const std::map<std::string, NoiseExcuse> excuses{
+        {"drivers:noise_time:A/tt/rise", {"drivers:noise_time:A/tt/rise", 2.0, 1}},
+        {"drivers:noise_time:A/tt/rise/M2M3", {"drivers:noise_time:A/tt/rise/M2M3", 2.0, 2}},
+        {"drivers:noise_time:A/tt/rise/M8-M9", {"drivers:noise_time:A/tt/rise/M8-M9", 2.0, 3}},
+        {"drivers:noise_time:A/ss/rise", {"drivers:noise_time:A/ss/rise", 2.0, 4}},
+        {"drivers:noise_time:B/tt/rise", {"drivers:noise_time:B/tt/rise", 2.0, 5}},
+    };
+    const std::vector<JudgedCase> cases{{"A", "A", "rise", {point("M2 250 um", 1.0, 0.5)}, "M2-M3"}};
+    const NoiseVerdict verdict = judge_noise(cases, excuses, "tt");
+    EXPECT_EQ(verdict.stale, 2);
+    ASSERT_EQ(verdict.unmatched.size(), 2u);
+    EXPECT_EQ(verdict.unmatched[0], "drivers:noise_time:A/tt/rise");
+    EXPECT_EQ(verdict.unmatched[1], "drivers:noise_time:A/tt/rise/M2M3");
+}

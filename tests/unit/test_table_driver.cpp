@@ -627,4 +627,12 @@ TEST(TableDriverFixture, PredictsOneInverterPoint) {
     EXPECT_LT(prediction.peak, vdd);
     EXPECT_GE(prediction.holding_steps, 1);
     EXPECT_LE(prediction.holding_steps, 20);
+
+    // Give the shift that the bench computes once per driver; the point must not move
+    item.input_shift = input_shift(aggressor, input_slew, vdd);
+    const TablePrediction given = predict_table(line, item);
+    std::cout << "  with the shift given: peak " << given.peak << " V at " << given.time << " s\n";
+    EXPECT_EQ(given.input_shift, prediction.input_shift);
+    EXPECT_EQ(given.peak, prediction.peak);
+    EXPECT_EQ(given.time, prediction.time);
 }
