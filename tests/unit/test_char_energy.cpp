@@ -17,6 +17,7 @@
 
 #include "char/characterise.h"
 #include "char/library.h"
+#include "format/liberty.h"
 #include "kit/kit.h"
 #include "deck/ladder_deck.h"
 #include "deck/setting.h"
@@ -31,6 +32,7 @@ namespace {
 
 const fs::path kRoot = IMTIDE_ROOT;
 const fs::path kGrid = kRoot / "tests" / "cases" / "liberty" / "side_pin_energy_grid.toml";
+const fs::path kLibraryGrid = kRoot / "tests" / "cases" / "liberty" / "grid.toml";
 
 const imtide::testing::ScratchArea kScratch("imtide_test_char_energy", "energy test runs");
 
@@ -67,10 +69,10 @@ struct CellsRun {
     std::vector<std::string> init;
 };
 
-const CellsRun& cells_run(const std::string& corner, const std::vector<std::string>& kinds) {
+const CellsRun& cells_run(const std::string& corner, const std::vector<std::string>& kinds, const fs::path& grid = kGrid) {
     static std::map<std::string, std::unique_ptr<CellsRun>> runs;
     static std::map<std::string, std::exception_ptr> failures;
-    std::string key = corner;
+    std::string key = grid.stem().string() + "_" + corner;
     for (const std::string& kind : kinds) key += "_" + kind;
     if (failures.count(key)) std::rethrow_exception(failures.at(key));
     if (runs.count(key)) return *runs.at(key);
@@ -80,7 +82,7 @@ const CellsRun& cells_run(const std::string& corner, const std::vector<std::stri
         made->setting = std::make_unique<deck::Setting>(
             deck::Setting{asap7(), kRoot.string(), build.string(), (kRoot / "templates").string()});
         made->corner = asap7().corner(corner);
-        made->grid = read_grid(kGrid.string());
+        made->grid = read_grid(grid.string());
         made->init = deck::runner_init(*made->setting);
 
         spice::RunnerOptions runner;
@@ -385,3 +387,195 @@ INSTANTIATE_TEST_SUITE_P(Tt, CharSideEnergyKinds,
                                            SideArc{"MAJx2", "A", {{"B", true}, {"C", false}}, false},
                                            SideArc{"INVx2", "A", {}, true}, SideArc{"BUFx4", "A", {}, false}),
                          [](const ::testing::TestParamInfo<SideArc>& info) { return info.param.kind; });
+
+namespace {
+
+// One rise_power entry of a library written on the Liberty grid, with the
+// window and the step of its reference run
+struct LargeLoadRow {
+    std::string kind;
+    bool inverting = false;
+    double slew = 0, load = 0;   // s, F
+    double window = 0;           // s after the ramp
+    double step = 0;             // s, largest step of the first reference run
+};
+
+void PrintTo(const LargeLoadRow& row, std::ostream* out) {
+    *out << fmt::format("{} at {:g} ps and {:g} fF", row.kind, row.slew * 1e12, row.load * 1e15);
+}
+
+// Numbers of a Liberty list such as index_1 ("5, 10") or one row of values
+std::vector<double> liberty_numbers(const std::string& text) {
+    std::vector<double> numbers;
+    std::string token;
+    for (char c : text + ",") {
+        if (c == ',') {
+            numbers.push_back(std::stod(token));
+            token.clear();
+        } else if (c != ' ' && c != '"') {
+            token += c;
+        }
+    }
+    return numbers;
+}
+
+// Entry of the first named table of a cell in written Liberty text, at the
+// given index values
+double liberty_entry(const std::string& text, const std::string& cell, const std::string& table, double index_1, double index_2) {
+    const size_t start = text.find("  cell (" + cell + ") {");
+    if (start == std::string::npos) throw std::runtime_error(cell + " is not in the written Liberty");
+    const size_t group = text.find("        " + table + " (", start);
+    if (group == std::string::npos) throw std::runtime_error(cell + " has no " + table);
+    auto list = [&](const std::string& name) {
+        const size_t open = text.find(name + " (\"", group);
+        const size_t close = text.find("\");", open);
+        if (open == std::string::npos || close == std::string::npos) throw std::runtime_error(cell + " " + table + " lacks " + name);
+        return liberty_numbers(text.substr(open + name.size() + 3, close - open - name.size() - 3));
+    };
+    const std::vector<double> first = list("index_1"), second = list("index_2");
+    auto position = [&](const std::vector<double>& axis, double value, const std::string& name) {
+        for (size_t k = 0; k < axis.size(); ++k)
+            if (std::fabs(axis[k] - value) < 1e-9 * std::max(1.0, value)) return k;
+        throw std::runtime_error(fmt::format("{} {} has no {} of {:g}", cell, table, name, value));
+    };
+    const size_t i = position(first, index_1, "index_1"), j = position(second, index_2, "index_2");
+
+    // Walk to row i of the values
+    size_t row = text.find("values ( \\\n", group);
+    if (row == std::string::npos) throw std::runtime_error(cell + " " + table + " has no values");
+    for (size_t k = 0; k <= i; ++k) {
+        row = text.find('"', row + 1);
+        if (row == std::string::npos) throw std::runtime_error(cell + " " + table + " has too few rows");
+        if (k < i) row = text.find('"', row + 1);
+    }
+    const size_t end = text.find('"', row + 1);
+    const std::vector<double> values = liberty_numbers(text.substr(row + 1, end - row - 1));
+    if (values.size() != second.size()) throw std::runtime_error(cell + " " + table + " row has the wrong length");
+    return values.at(j);
+}
+
+// Rise energy of an arc from a deck written here, with the supply's charge
+// integrated over the run's time points at one largest step
+struct ReferenceRise {
+    double energy = 0;         // J
+    double load_charge = 0;    // C, taken by the load over the run
+    double final_output = 0;   // V
+    double stop = 0;           // s
+};
+
+std::vector<ReferenceRise> reference_rise(const CellsRun& run, const SideArc& arc, double slew, double load, double window,
+                                          const std::vector<double>& steps) {
+    const kit::LibertyHeader& h = run.corner.header;
+    const double vdd = h.voltage;
+    const std::string name = fmt::format("{}_{}_reference_{:g}ps_{:g}fF", arc.kind, run.corner.name, slew * 1e12, load * 1e15);
+    const std::string netlist = asap7().convert_netlist(asap7().cell(arc.cell()), scratch("netlist_" + name).string());
+    const std::string title = fmt::format("{} at {}", arc_text(arc), run.corner.name);
+    const bool input_rise = !arc.inverting;
+
+    // Hold the input at each rail for the supply current at rest
+    std::vector<spice::Deck> decks(1);
+    decks[0].name = name + "_rest";
+    decks[0].netlist = hand_netlist(run, arc, title + ", at rest", netlist, ".param level=0\nvin in 0 dc {level}");
+    for (bool high : {false, true}) {
+        spice::Point point;
+        point.tag = high ? "input_high" : "input_low";
+        point.params = {{"level", high ? vdd : 0.0}};
+        point.analysis = "op";
+        point.measures = {"let idrawn = -vdd#branch", "print idrawn"};
+        point.expected = {"idrawn"};
+        decks[0].points.push_back(point);
+    }
+
+    // Ramp the input over the slew thresholds of its own edge, derated as the library says
+    const double lower = input_rise ? h.slew_lower_rise : h.slew_lower_fall;
+    const double upper = input_rise ? h.slew_upper_rise : h.slew_upper_fall;
+    const double ramp = slew * h.slew_derate / ((upper - lower) / 100);
+    const double start = 10e-12;
+    const double stop = deck::printed(start + ramp + window);
+    const double from = input_rise ? 0.0 : vdd, to = input_rise ? vdd : 0.0;
+    for (double step : steps) {
+        spice::Deck deck;
+        deck.name = fmt::format("{}_{:g}fs", name, step * 1e15);
+        deck.netlist = hand_netlist(run, arc, title + ", output rise into a lumped load", netlist,
+                                    fmt::format("vin in 0 pwl(0 {0} {1} {0} {2} {3})\ncload out 0 {4}", deck::number(from),
+                                                deck::number(start), deck::number(start + ramp), deck::number(to),
+                                                deck::number(load)));
+        spice::Point point;
+        point.tag = "rise";
+        point.analysis = fmt::format("tran {0} {1} 0 {0}", deck::number(step), deck::number(stop));
+        point.stop_time = stop;
+        point.measures = {fmt::format("meas tran qdrawn integ i(vdd) from=0 to={}", deck::number(stop)),
+                          "let vfirst = v(out)[0]", "print vfirst", "let vfinal = v(out)[length(time) - 1]", "print vfinal"};
+        point.expected = {"qdrawn", "vfirst", "vfinal"};
+        deck.points.push_back(point);
+        std::cout << fmt::format("  reference: input {} over a ramp of {:g} ps, load {:g} fF, stop {:g} ps, largest step {:g} fs\n",
+                                 input_rise ? "rises" : "falls", ramp * 1e12, load * 1e15, stop * 1e12, step * 1e15);
+        decks.push_back(deck);
+    }
+    const auto measures = run_hand(run, decks, name);
+
+    // Take off the leakage at rest and the energy that the load's charge took from the supply
+    const double leakage = 0.5 * vdd * (measures.at(0).at(0).at("idrawn") + measures.at(0).at(1).at("idrawn"));
+    std::vector<ReferenceRise> found;
+    for (size_t k = 0; k < steps.size(); ++k) {
+        const std::map<std::string, double>& edge = measures.at(k + 1).at(0);
+        ReferenceRise rise;
+        rise.stop = stop;
+        rise.final_output = edge.at("vfinal");
+        rise.load_charge = load * (edge.at("vfinal") - edge.at("vfirst"));
+        rise.energy = -vdd * edge.at("qdrawn") - leakage * stop - vdd * rise.load_charge;
+        std::cout << fmt::format("  reference at {:g} fs: supply {:.5f} fJ, leakage {:.2e} fJ, load {:.5f} fJ, internal {:.5f} fJ; "
+                                 "output ends at {:.7f} V\n",
+                                 steps[k] * 1e15, -vdd * edge.at("qdrawn") * 1e15, leakage * stop * 1e15, vdd * rise.load_charge * 1e15,
+                                 rise.energy * 1e15, rise.final_output);
+        found.push_back(rise);
+    }
+    return found;
+}
+
+}  // namespace
+
+// Large-load rise_power entries of the library that make run writes (BUFx4
+// and INVx1 at tt on the Liberty grid), read from the written Liberty and held
+// to 3 % of a reference run whose energy moves by less than 0.3 % when its
+// largest step is halved. At these loads the internal energy is under 2 % of
+// the supply's, so the entry is a small difference of large charges.
+class CharLargeLoadEnergy : public ::testing::TestWithParam<LargeLoadRow> {};
+
+TEST_P(CharLargeLoadEnergy, RiseEntryMatchesAConvergedRun) {
+    const LargeLoadRow& row = GetParam();
+    const CellsRun& run = cells_run("tt", {"BUFx4", "INVx1"}, kLibraryGrid);
+    for (const CellData& cell : run.outcome.data.cells) ASSERT_TRUE(cell.misses.empty()) << cell.name << " has misses";
+    const std::string text = format::write_liberty(run.outcome.data, "imtide_test");
+    ASSERT_NE(text.find("capacitive_load_unit (1, ff);"), std::string::npos);
+    ASSERT_NE(text.find("voltage_unit : \"1V\";"), std::string::npos);
+
+    // Entries in fJ, from a library in fF and V
+    const std::string cell = row.kind + "_ASAP7_75t_R";
+    const double rise_entry = 1e-15 * liberty_entry(text, cell, "rise_power", row.slew * 1e12, row.load * 1e15);
+    const double fall_entry = 1e-15 * liberty_entry(text, cell, "fall_power", row.slew * 1e12, row.load * 1e15);
+    const double vdd = run.corner.header.voltage;
+
+    const SideArc arc{row.kind, "A", {}, row.inverting};
+    const std::vector<ReferenceRise> reference = reference_rise(run, arc, row.slew, row.load, row.window, {row.step, row.step / 2});
+    const ReferenceRise& converged = reference.at(1);
+    const double moved = relative(reference.at(0).energy, converged.energy);
+    std::cout << fmt::format("  {}: Liberty rise {:.4f} fJ, fall {:.4f} fJ; reference {:.4f} fJ, {:.3f} % from the run at twice "
+                             "the step; rise entry {:+.2f} %, {:.2f} of the 3 % bound\n",
+                             cell, rise_entry * 1e15, fall_entry * 1e15, converged.energy * 1e15, 100 * moved,
+                             100 * (rise_entry - converged.energy) / converged.energy,
+                             relative(rise_entry, converged.energy) / 0.03);
+
+    // The reference must be settled and converged before it judges the entry
+    EXPECT_NEAR(converged.final_output, vdd, 1e-4 * vdd) << "the load has not settled in the reference window";
+    EXPECT_LT(moved, 0.003) << "the reference moves when its step is halved";
+    EXPECT_GT(converged.energy, 0);
+    EXPECT_LT(relative(rise_entry, converged.energy), 0.03);
+    EXPECT_GT(relative(rise_entry, converged.energy + vdd * converged.load_charge), 0.03) << "C V^2 left in";
+    EXPECT_GT(relative(fall_entry, converged.energy), 0.03) << "the fall entry matches the rise";
+}
+
+INSTANTIATE_TEST_SUITE_P(Tt, CharLargeLoadEnergy,
+                         ::testing::Values(LargeLoadRow{"BUFx4", false, 80e-12, 92.16e-15, 2e-9, 0.2e-12},
+                                           LargeLoadRow{"INVx1", true, 40e-12, 92.16e-15, 8e-9, 0.2e-12}),
+                         [](const ::testing::TestParamInfo<LargeLoadRow>& info) { return info.param.kind; });
