@@ -11,8 +11,9 @@ Rows 46 to 50 come from building the driver cells' Liberty, rows 51 and
 52 from running it on the whole library, and rows 53 to 56 from holding the
 written Liberty to second ngspice decks and from a probe of the characterise
 command. Rows 57 and 58 come from a run of ``make run`` as a new user would
-make it and from a second random draw of lengths, and rows 59 to 64 from
-building the table-driven driver model.
+make it and from a second random draw of lengths, rows 59 to 64 from
+building the table-driven driver model, and row 65 from holding large-load
+energy to converged runs.
 
 A part that is not built yet is marked so, and its case stands on
 ``signoff/pending`` until the part lands with its covering test.
@@ -613,7 +614,7 @@ A part that is not built yet is marked so, and its case stands on
        agreed, and each rise entry lay within the sign-off's factor of 1.35.
      - serious
      - Every side pin of an arc deck is on a source of its own. NAND2x1_R at
-       ff then reads 0.4934 and -0.0826 fJ.
+       ff then reads 0.4953 and -0.0827 fJ (run ``char-full-ff``).
      - ``CharSideEnergy.*`` (fails on the old bookkeeping, on swapped edges
        and axes and on C V^2 left in); ``Tt/CharSideEnergyKinds.*`` (one arc
        with a side pin of each kind)
@@ -791,3 +792,10 @@ A part that is not built yet is marked so, and its case stands on
        corner, and part of it is the near-end capacitance of row 61.
      - ``reports/noise_forms.md`` (runs ``forms-issue20-tt``, ``-ss`` and
        ``-ff``)
+   * - 65
+     - BUFx4_R ``rise_power`` at 80 ps and 92.16 fF read 0.611 fJ, not
+       0.774 fJ, from ``meas integ`` over 10 ps steps.
+     - serious
+     - Supply charge meter, load charge from its swing, input ramp in 20
+       pieces.
+     - ``Tt/CharLargeLoadEnergy.*``

@@ -208,8 +208,13 @@ spice::Deck arc_deck(const deck::Setting& setting, const kit::Corner& corner, co
     fields["title"] = fmt::format("{} {} from {}{} output {}", use.cell.name, corner.name, use.input,
                                   side.empty() ? "" : " with " + side, output_rise ? "rise" : "fall");
     fields["input_start"] = number(input_start);
-    fields["from"] = number(input_after ? 0.0 : vdd);
-    fields["to"] = number(input_after ? vdd : 0.0);
+    // Write the input ramp as straight pieces of one line
+    const double from = input_after ? 0.0 : vdd, to = input_after ? vdd : 0.0;
+    std::string corners = fmt::format("0 {0} {{tstart}} {0}", number(from));
+    for (int k = 1; k <= kRampPieces; ++k)
+        corners += fmt::format(" {{tstart+{}*ramp}} {}", number(static_cast<double>(k) / kRampPieces),
+                               number(from + (to - from) * k / kRampPieces));
+    fields["ramp_corners"] = corners;
 
     // Put every side pin on a source of its own, so that the charge the
     // output couples into a side gate is not counted as supply energy
@@ -222,6 +227,7 @@ spice::Deck arc_deck(const deck::Setting& setting, const kit::Corner& corner, co
     fields["sides"] = join(sources);
     fields["cell"] = deck::instance_line(use, "xcell", nodes);
     fields["nodeset"] = join(deck::cell_nodeset(setting, use, "xcell", !input_after, vdd));
+    fields["meter_capacitance"] = number(kMeterCapacitance);
 
     spice::Deck deck;
     deck.name = fmt::format("arc_{}_{}_{}", use.cell.name, corner.name, use.input);
@@ -261,9 +267,10 @@ spice::Deck arc_deck(const deck::Setting& setting, const kit::Corner& corner, co
                           fmt::format("meas tran tout when v(out)={} cross=last", number(out_threshold)),
                           fmt::format("meas tran tlower when v(out)={} cross=last", number(lower)),
                           fmt::format("meas tran tupper when v(out)={} cross=last", number(upper)),
-                          fmt::format("meas tran qsupply integ i(vdd) from=0 to={}", number(stop)),
-                          "let vend = v(out)[length(time) - 1]", "print vend"};
-        point.expected = {"tin", "tout", "tlower", "tupper", "qsupply", "vend"};
+                          fmt::format("let qsupply = (v(qmeter)[length(time) - 1] - v(qmeter)[0]) * {}", number(kMeterCapacitance)),
+                          "print qsupply", "let vbegin = v(out)[0]", "print vbegin", "let vend = v(out)[length(time) - 1]",
+                          "print vend"};
+        point.expected = {"tin", "tout", "tlower", "tupper", "qsupply", "vbegin", "vend"};
         deck.points.push_back(point);
     }
     return deck;

@@ -141,6 +141,15 @@ spice::Deck arc_deck(const deck::Setting& setting, const kit::Corner& corner, co
 // Runs of a point that failed, each with half the largest step of the one before
 inline constexpr int kRetries = 3;
 
+// Straight pieces of the arc decks' input ramp. ngspice lands on every corner
+// of the line and takes a short step after it, so the cell's own switching
+// charge is resolved while the largest step stays long after the edge.
+inline constexpr int kRampPieces = 20;
+
+// Capacitor of the arc decks' supply charge meter, F: its voltage is the
+// supply's charge over this value
+inline constexpr double kMeterCapacitance = 1e-12;
+
 // Levels of the DC sweep, V
 std::vector<double> input_levels(const Grid& grid, double vdd);
 std::vector<double> output_levels(const Grid& grid, double vdd);

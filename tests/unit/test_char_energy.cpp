@@ -174,6 +174,30 @@ std::vector<std::vector<std::map<std::string, double>>> run_hand(const CellsRun&
     return measures;
 }
 
+// Deck that holds the input at each rail for the supply current at rest
+spice::Deck rest_deck(const CellsRun& run, const SideArc& arc, const std::string& name, const std::string& title,
+                      const std::string& netlist) {
+    const double vdd = run.corner.header.voltage;
+    spice::Deck deck;
+    deck.name = name + "_rest";
+    deck.netlist = hand_netlist(run, arc, title + ", at rest", netlist, ".param level=0\nvin in 0 dc {level}");
+    for (bool high : {false, true}) {
+        spice::Point point;
+        point.tag = high ? "input_high" : "input_low";
+        point.params = {{"level", high ? vdd : 0.0}};
+        point.analysis = "op";
+        point.measures = {"let idrawn = -vdd#branch", "print idrawn"};
+        point.expected = {"idrawn"};
+        deck.points.push_back(point);
+    }
+    return deck;
+}
+
+// Leakage power at rest, the mean of the two input levels of the rest deck
+double rest_leakage(const std::vector<std::map<std::string, double>>& rest, double vdd) {
+    return 0.5 * vdd * (rest.at(0).at("idrawn") + rest.at(1).at("idrawn"));
+}
+
 // Internal energy of both output edges from decks written here
 struct HandEnergy {
     double rise = 0, fall = 0;              // J
@@ -189,19 +213,7 @@ HandEnergy hand_energy(const CellsRun& run, const SideArc& arc, double slew, dou
     const std::string netlist = asap7().convert_netlist(asap7().cell(arc.cell()), scratch("netlist_" + name).string());
     const std::string title = fmt::format("{} at {}", arc_text(arc), run.corner.name);
 
-    // Hold the input at each rail for the supply currents at rest
-    std::vector<spice::Deck> decks(1);
-    decks[0].name = name + "_rest";
-    decks[0].netlist = hand_netlist(run, arc, title + ", at rest", netlist, ".param level=0\nvin in 0 dc {level}");
-    for (bool high : {false, true}) {
-        spice::Point point;
-        point.tag = high ? "input_high" : "input_low";
-        point.params = {{"level", high ? vdd : 0.0}};
-        point.analysis = "op";
-        point.measures = {"let idrawn = -vdd#branch", "print idrawn"};
-        point.expected = {"idrawn"};
-        decks[0].points.push_back(point);
-    }
+    std::vector<spice::Deck> decks = {rest_deck(run, arc, name, title, netlist)};
 
     // Ramp the input each way, the slew spread over the thresholds of its own edge and derated
     std::vector<std::string> high_sides;
@@ -246,7 +258,7 @@ HandEnergy hand_energy(const CellsRun& run, const SideArc& arc, double slew, dou
 
     // Take off the leakage at rest over each run and C V^2 from the rise
     HandEnergy hand;
-    const double leakage = 0.5 * vdd * (measures.at(0).at(0).at("idrawn") + measures.at(0).at(1).at("idrawn"));
+    const double leakage = rest_leakage(measures.at(0), vdd);
     hand.load_energy = load * vdd * vdd;
     for (bool output_rise : {true, false}) {
         const std::map<std::string, double>& edge = measures.at(output_rise ? 1 : 2).at(0);
@@ -472,19 +484,7 @@ std::vector<ReferenceRise> reference_rise(const CellsRun& run, const SideArc& ar
     const std::string title = fmt::format("{} at {}", arc_text(arc), run.corner.name);
     const bool input_rise = !arc.inverting;
 
-    // Hold the input at each rail for the supply current at rest
-    std::vector<spice::Deck> decks(1);
-    decks[0].name = name + "_rest";
-    decks[0].netlist = hand_netlist(run, arc, title + ", at rest", netlist, ".param level=0\nvin in 0 dc {level}");
-    for (bool high : {false, true}) {
-        spice::Point point;
-        point.tag = high ? "input_high" : "input_low";
-        point.params = {{"level", high ? vdd : 0.0}};
-        point.analysis = "op";
-        point.measures = {"let idrawn = -vdd#branch", "print idrawn"};
-        point.expected = {"idrawn"};
-        decks[0].points.push_back(point);
-    }
+    std::vector<spice::Deck> decks = {rest_deck(run, arc, name, title, netlist)};
 
     // Ramp the input over the slew thresholds of its own edge, derated as the library says
     const double lower = input_rise ? h.slew_lower_rise : h.slew_lower_fall;
@@ -515,7 +515,7 @@ std::vector<ReferenceRise> reference_rise(const CellsRun& run, const SideArc& ar
     const auto measures = run_hand(run, decks, name);
 
     // Take off the leakage at rest and the energy that the load's charge took from the supply
-    const double leakage = 0.5 * vdd * (measures.at(0).at(0).at("idrawn") + measures.at(0).at(1).at("idrawn"));
+    const double leakage = rest_leakage(measures.at(0), vdd);
     std::vector<ReferenceRise> found;
     for (size_t k = 0; k < steps.size(); ++k) {
         const std::map<std::string, double>& edge = measures.at(k + 1).at(0);
@@ -577,5 +577,5 @@ TEST_P(CharLargeLoadEnergy, RiseEntryMatchesAConvergedRun) {
 
 INSTANTIATE_TEST_SUITE_P(Tt, CharLargeLoadEnergy,
                          ::testing::Values(LargeLoadRow{"BUFx4", false, 80e-12, 92.16e-15, 2e-9, 0.2e-12},
-                                           LargeLoadRow{"INVx1", true, 40e-12, 92.16e-15, 8e-9, 0.2e-12}),
+                                           LargeLoadRow{"INVx1", true, 40e-12, 92.16e-15, 4e-9, 0.2e-12}),
                          [](const ::testing::TestParamInfo<LargeLoadRow>& info) { return info.param.kind; });

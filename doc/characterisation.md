@@ -42,7 +42,7 @@ values no longer match it is discarded and simulated again.
 | `area` | width times height of the cell's LEF macro |
 | pin capacitance | charge that an ideal 20 ps ramp delivers into the pin over each edge, over the swing, with the other inputs at the first side state that lets the output follow the pin |
 | `timing` | one arc per input and side state (`when`, with its `sdf_cond`), and a default arc that holds, at each grid point, the largest delay and the largest transition of the side states |
-| `internal_power` | supply energy of the arc run less the leakage over the run and, for a rising output, the load's C V^2, with every side pin on a source of its own |
+| `internal_power` | supply energy of the arc run less the leakage over the run and, for a rising output, the energy that the load's charge drew (C V^2 once the output has settled), with every side pin on a source of its own |
 | `leakage_power` | VDD times the supply current at the operating point of every input state, each input held by a source of its own |
 | `ccsn_first_stage`, `ccsn_last_stage` | one group per channel-connected block of each arc, inside the arc's timing group (see below) |
 
@@ -144,8 +144,11 @@ Every arc and output edge is one ngspice process (`templates/arc_grid.sp`)
 that loops over the grid points and the centre of every grid cell with
 `alterparam`, so one model load serves 179 points. The input is a straight
 ramp whose share between the slew thresholds equals the table's transition,
-as the sign-off's own runs drive it. Delay is taken between the 50 % points
-and the transition between the 10 and 90 % points of the header, divided by
+as the sign-off's own runs drive it. The deck writes it as 20 straight pieces
+of the same line. ngspice lands on each corner and takes a short step after
+it, so the switching inside the cell is resolved while the largest step stays
+long after the edge. Delay is taken between the 50 % points and the
+transition between the 10 and 90 % points of the header, divided by
 `slew_derate_from_library`. The last crossing is used, so an early glitch of
 the output cannot stand for its edge.
 
@@ -171,6 +174,18 @@ or NAND2x1 point with "Timestep too small", so a failed point is run again
 alone with half the step, at most three times, and the report gives the count.
 A point that still fails, or whose output has not come within 2 % of its rail
 at the stop time, leaves its cell out of the Liberty with the point named.
+
+The supply's charge is read from a meter in the deck, a current-controlled
+source that drives the supply current into a 1 pF capacitor. ngspice
+integrates it with the same method and steps as every capacitor of the cell
+and the load, so the meter holds the load's C V exactly and only the cell's
+own charge carries an integration error, which the ramp's pieces keep small. A trapezoid sum of i(vdd) over the
+time points (`meas integ`) does not follow that integration where the steps
+are long, and at large loads its error is a large share of the entry,
+because the internal energy is under 2 % of the supply energy there. The
+energy of a rising output is VDD times the supply's charge less VDD times
+the charge that the load took over the run, so an output a little short of
+its rail at the stop time leaves the entry as it is.
 
 ## Checks between grid points
 
@@ -214,6 +229,7 @@ tests hold them to second ngspice runs written in the test:
 | internal node capacitance of BUFx4 | `CharBuffer.NodeCapacitanceMatchesItsCharge` | slow ramps of the node up and down, half the difference of the charges | 3 %, and not within 3 % of twice the charge or without the Miller capacitances |
 | leakage of each input state | `CharInverter.LeakageMatchesAnOperatingPoint` | operating point with the input on its own source | 1 % |
 | rise energy of INVx1 | `CharInverter.RiseEnergyMatchesSupplyCharge` | transient of the same arc, less C V^2 and leakage | 3 %, and not within 3 % with C V^2 left in or of the fall entry |
+| rise energy at 92.16 fF of BUFx4 at 80 ps and INVx1 at 40 ps at tt, on the Liberty grid, read from the written Liberty | `Tt/CharLargeLoadEnergy.*` | transient with `meas integ` of i(vdd) at a largest step of 0.2 ps and again at 0.1 ps, the output settled within 0.01 % of VDD, less the load's charge and leakage | 3 %, the two steps within 0.3 % of each other, and not within 3 % with C V^2 left in or of the fall entry |
 | rise and fall energy of NAND2x1 from B with A high at ff, and of one arc of every other kind but INVx1 at tt | `CharSideEnergy.*`, `Tt/CharSideEnergyKinds.*` | transient with every side pin on its own source | 3 % of the rise, and 3 % of the larger entry for the fall |
 | pin capacitance | `CharInverter.PinCapacitanceMatchesInputCharge` | slower edges of 50 ps, whose charge depends only on the end states | 1 % |
 | delay and transition | `CharInverter.RiseDelayAndTransitionMatchATransient` | transient with a 0.5 ps step | 2 % |
