@@ -5,6 +5,7 @@
 #include <functional>
 #include <iostream>
 #include <optional>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -34,6 +35,34 @@ inline std::vector<std::string> groups_of(const std::string& text, const std::st
         groups.push_back(text.substr(start, end == std::string::npos ? std::string::npos : end - start));
     }
     return groups;
+}
+
+// Text of one cell group in a Liberty file
+inline std::string cell_group(const std::string& text, const std::string& cell) {
+    const size_t start = text.find("  cell (" + cell + ") {");
+    if (start == std::string::npos) return "";
+    const size_t end = text.find("\n  cell (", start + 1);
+    return text.substr(start, end == std::string::npos ? std::string::npos : end - start);
+}
+
+// Numbers of the values block of a named table inside a group
+inline std::vector<double> values_of(const std::string& group, const std::string& table) {
+    const size_t start = group.find(table + " (");
+    if (start == std::string::npos) throw std::runtime_error("no table " + table);
+    const size_t open = group.find("values (", start), close = group.find(");", open);
+    if (open == std::string::npos || close == std::string::npos) throw std::runtime_error("no values in " + table);
+    std::string body = group.substr(open + 8, close - open - 8);
+    for (char& c : body)
+        if (c == '"' || c == '\\' || c == '\n') c = ' ';
+    std::vector<double> numbers;
+    size_t from = 0;
+    while (from < body.size()) {
+        size_t comma = body.find(',', from);
+        if (comma == std::string::npos) comma = body.size();
+        numbers.push_back(std::stod(body.substr(from, comma - from)));
+        from = comma + 1;
+    }
+    return numbers;
 }
 
 // Scratch folders of one test file under the temporary folder, named with

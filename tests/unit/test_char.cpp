@@ -301,35 +301,9 @@ CornerData small_corner() {
     return data;
 }
 
-// Text of one cell group in a Liberty file
-std::string cell_group(const std::string& text, const std::string& cell) {
-    const size_t start = text.find("  cell (" + cell + ") {");
-    if (start == std::string::npos) return "";
-    const size_t end = text.find("\n  cell (", start + 1);
-    return text.substr(start, end == std::string::npos ? std::string::npos : end - start);
-}
-
+using imtide::testing::cell_group;
 using imtide::testing::groups_of;
-
-// Numbers of the values block of a named table inside a group
-std::vector<double> values_of(const std::string& group, const std::string& table) {
-    const size_t start = group.find(table + " (");
-    if (start == std::string::npos) throw std::runtime_error("no table " + table);
-    const size_t open = group.find("values (", start), close = group.find(");", open);
-    if (open == std::string::npos || close == std::string::npos) throw std::runtime_error("no values in " + table);
-    std::string body = group.substr(open + 8, close - open - 8);
-    for (char& c : body)
-        if (c == '"' || c == '\\' || c == '\n') c = ' ';
-    std::vector<double> numbers;
-    size_t from = 0;
-    while (from < body.size()) {
-        size_t comma = body.find(',', from);
-        if (comma == std::string::npos) comma = body.size();
-        numbers.push_back(std::stod(body.substr(from, comma - from)));
-        from = comma + 1;
-    }
-    return numbers;
-}
+using imtide::testing::values_of;
 
 std::vector<double> scaled(const std::vector<double>& values, double scale) {
     std::vector<double> result;

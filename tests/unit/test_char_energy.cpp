@@ -416,54 +416,32 @@ void PrintTo(const LargeLoadRow& row, std::ostream* out) {
     *out << fmt::format("{} at {:g} ps and {:g} fF", row.kind, row.slew * 1e12, row.load * 1e15);
 }
 
-// Numbers of a Liberty list such as index_1 ("5, 10") or one row of values
-std::vector<double> liberty_numbers(const std::string& text) {
+// Numbers of an index list of a named table inside a group, such as index_1 ("5, 10")
+std::vector<double> axis_of(const std::string& group, const std::string& table, const std::string& axis) {
+    const size_t start = group.find(table + " (");
+    const size_t open = group.find(axis + " (\"", start), close = group.find("\");", open);
+    if (start == std::string::npos || open == std::string::npos || close == std::string::npos)
+        throw std::runtime_error(table + " lacks " + axis);
     std::vector<double> numbers;
-    std::string token;
-    for (char c : text + ",") {
-        if (c == ',') {
-            numbers.push_back(std::stod(token));
-            token.clear();
-        } else if (c != ' ' && c != '"') {
-            token += c;
-        }
-    }
+    std::stringstream list(group.substr(open + axis.size() + 3, close - open - axis.size() - 3));
+    for (std::string token; std::getline(list, token, ',');) numbers.push_back(std::stod(token));
     return numbers;
 }
 
 // Entry of the first named table of a cell in written Liberty text, at the
 // given index values
 double liberty_entry(const std::string& text, const std::string& cell, const std::string& table, double index_1, double index_2) {
-    const size_t start = text.find("  cell (" + cell + ") {");
-    if (start == std::string::npos) throw std::runtime_error(cell + " is not in the written Liberty");
-    const size_t group = text.find("        " + table + " (", start);
-    if (group == std::string::npos) throw std::runtime_error(cell + " has no " + table);
-    auto list = [&](const std::string& name) {
-        const size_t open = text.find(name + " (\"", group);
-        const size_t close = text.find("\");", open);
-        if (open == std::string::npos || close == std::string::npos) throw std::runtime_error(cell + " " + table + " lacks " + name);
-        return liberty_numbers(text.substr(open + name.size() + 3, close - open - name.size() - 3));
-    };
-    const std::vector<double> first = list("index_1"), second = list("index_2");
+    const std::string group = imtide::testing::cell_group(text, cell);
+    if (group.empty()) throw std::runtime_error(cell + " is not in the written Liberty");
+    const std::vector<double> first = axis_of(group, table, "index_1"), second = axis_of(group, table, "index_2");
+    const std::vector<double> values = imtide::testing::values_of(group, table);
+    if (values.size() != first.size() * second.size()) throw std::runtime_error(cell + " " + table + " has the wrong number of values");
     auto position = [&](const std::vector<double>& axis, double value, const std::string& name) {
         for (size_t k = 0; k < axis.size(); ++k)
             if (std::fabs(axis[k] - value) < 1e-9 * std::max(1.0, value)) return k;
         throw std::runtime_error(fmt::format("{} {} has no {} of {:g}", cell, table, name, value));
     };
-    const size_t i = position(first, index_1, "index_1"), j = position(second, index_2, "index_2");
-
-    // Walk to row i of the values
-    size_t row = text.find("values ( \\\n", group);
-    if (row == std::string::npos) throw std::runtime_error(cell + " " + table + " has no values");
-    for (size_t k = 0; k <= i; ++k) {
-        row = text.find('"', row + 1);
-        if (row == std::string::npos) throw std::runtime_error(cell + " " + table + " has too few rows");
-        if (k < i) row = text.find('"', row + 1);
-    }
-    const size_t end = text.find('"', row + 1);
-    const std::vector<double> values = liberty_numbers(text.substr(row + 1, end - row - 1));
-    if (values.size() != second.size()) throw std::runtime_error(cell + " " + table + " row has the wrong length");
-    return values.at(j);
+    return values.at(position(first, index_1, "index_1") * second.size() + position(second, index_2, "index_2"));
 }
 
 // Rise energy of an arc from a deck written here, with the supply's charge
