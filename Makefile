@@ -99,9 +99,10 @@ signoff: pending studies liberty mapping spef-reads
 	signoff run signoff/imtide.toml
 
 # Characterise the study's cells, run the default study from their data, then
-# write its SPEF and read it into OpenSTA over a Liberty of those cells, kept
-# apart from the CI sample's. The cell list goes through sort, which drops a
-# cell named twice, because characterise refuses one.
+# write the SPEF of its two wires, whose Verilog drives both nets with the
+# aggressor's cell, and read it into OpenSTA over a Liberty of those cells,
+# kept apart from the CI sample's. The cell list goes through sort, which
+# drops a cell named twice, because characterise refuses one.
 run: build
 	$(IMTIDE) characterise --corner tt --cells $(sort $(STUDY_AGGRESSOR) $(STUDY_VICTIM) $(STUDY_RECEIVER)) \
 	  --run char-study-tt --library-folder build/lib-study -j $(JOBS)

@@ -31,7 +31,7 @@ Run both from the project root.
 
 | Command | What it does |
 |---|---|
-| `make run` | installs what is missing, builds, characterises BUFx4 and INVx1 at tt into `build/lib-study/` (run `char-study-tt`), runs the default study from that run's data (BUFx4 on INVx1, 1000 um of M7 at tt, INVx1 receivers), then writes its SPEF and reads it into OpenSTA over that Liberty |
+| `make run` | installs what is missing, builds, characterises BUFx4 and INVx1 at tt into `build/lib-study/` (run `char-study-tt`), runs the default study from that run's data (BUFx4 on INVx1, 1000 um of M7 at tt, INVx1 receivers), then writes the SPEF of the two wires, whose Verilog drives both nets with the aggressor's cell, and reads it into OpenSTA over that Liberty |
 | `make test` | installs what is missing, builds, runs the unit tests and the tests of the mapping check, checks `signoff/pending`, characterises the CI sample of driver cells and writes their Liberty at tt, ss and ff, runs the CI noise bench on that characterisation data, maps a small design onto each library and reads SPEF pairs over it, runs `signoff run signoff/imtide.toml`, then prints `signoff/pending` |
 
 Both default `FLOW_HOME` to `/opt/orfs/flow` and `PDK_ROOT` to `/opt/pdk`

@@ -4,11 +4,11 @@ Imtide characterises its driver cells in ngspice and writes one Liberty file
 per corner, `build/lib/<corner>/imtide_asap7_<corner>.lib`. OpenSTA and Yosys
 read these files in the mapping check and the SPEF reads below. Timing the
 Release 2 paths with them is planned and not built yet. The noise bench's
-driver model is planned to read the characterisation data that made them, and
-until then it fits Thevenin terms to the bench's own ngspice runs. No
-table is taken from the kit's shipped Liberty. Only the header values (units,
-thresholds, nominal voltage, temperature and process, and the operating
-conditions) come from the shipped file of the same corner.
+driver model reads the characterisation data that made them: the aggressor's
+`dc_current` tables with their Miller capacitances, and the victim's output
+stage. No table is taken from the kit's shipped Liberty. Only the header
+values (units, thresholds, nominal voltage, temperature and process, and the
+operating conditions) come from the shipped file of the same corner.
 
 You run it for one corner with
 
@@ -139,6 +139,15 @@ capacitance of a 2400 um line, and adds the transitions 120 and 240 ps, which
 hold the table error between grid points below half the bound. The load
 17.28 fF is there for the default arcs of XOR2x1, whose two side states
 cross in delay between 11.52 and 23.04 fF (see below).
+
+The tables end at a transition of 320 ps and a load of 368.64 fF. The Liberty
+states no `max_transition` or `max_capacitance`, so OpenSTA extrapolates past
+them without a warning, and such delays are not checked. The far end of the
+main example of the noise study lies past the last transition: OpenSTA over
+the SPEF of `make run` gives the receivers' input a transition of 1094 ps
+falling and 1110 ps rising at a 20 ps input transition (run
+`make-run-issue29`: `make run` on commit 1dd354b, then OpenSTA by hand over
+the files it wrote).
 
 Every arc and output edge is one ngspice process (`templates/arc_grid.sp`)
 that loops over the grid points and the centre of every grid cell with

@@ -42,9 +42,10 @@ of the three cells (the message lists the cells it holds).
 
 `make run` does both steps for BUFx4 on INVx1 with INVx1 receivers, 1000 um of
 M7 at tt, into run `char-study-tt` and the library folder `build/lib-study/`,
-and then writes the SPEF of the pair and reads it into OpenSTA over that
-Liberty. Set `STUDY_AGGRESSOR`, `STUDY_VICTIM` and `STUDY_RECEIVER` to study
-other cells, and `JOBS` for the ngspice workers of every step.
+and then writes the SPEF of the two wires, whose Verilog drives both nets
+with the aggressor's cell, and reads it into OpenSTA over that Liberty. Set
+`STUDY_AGGRESSOR`, `STUDY_VICTIM` and `STUDY_RECEIVER` to study other cells,
+and `JOBS` for the ngspice workers of every step.
 
 | Option | Default | Meaning |
 |---|---|---|
@@ -137,10 +138,18 @@ netlists. The wire is cut into n equal RLC segments, where n is the least
 count that keeps each segment's delay, sqrt(L C) with C = Cg + 2 Cc, under a
 tenth of the fastest edge on the net, and never fewer than 20. The fastest edge
 is the input slew or the aggressor's unloaded output slew, whichever is
-smaller. The stop time and the largest step are set by count from the
-aggressor's own start runs (its unloaded delay and slew and its output current)
-and take nothing from the model. A point whose peak falls at its stop time, or
-whose far end still lies inside its 1 mV window there, fails.
+smaller. Each segment is a series R and L with its Cg and Cc at its far node,
+the form of the SPEF, and the bounds are held against this ladder. The stop
+time and the largest step are set by count from the aggressor's own start runs
+(its unloaded delay and slew and its output current) and take nothing from the
+model. A point whose peak falls at its stop time, or whose far end still lies
+inside its 1 mV window there, fails.
+
+Both receivers' outputs are left open. A load on a receiver's output moves the
+far-end peak time, and with 1.44 fF on each output the example below misses its
+peak-time bound on both edges, by 1.08 of it rising and 1.27 falling (run
+`receiver-load-tt`: the two transistor decks that `make run` wrote on commit
+1dd354b, each with the capacitors added, run by hand in ngspice).
 
 ## Example
 
