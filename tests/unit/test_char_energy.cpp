@@ -555,5 +555,5 @@ TEST_P(CharLargeLoadEnergy, RiseEntryMatchesAConvergedRun) {
 
 INSTANTIATE_TEST_SUITE_P(Tt, CharLargeLoadEnergy,
                          ::testing::Values(LargeLoadRow{"BUFx4", false, 80e-12, 92.16e-15, 2e-9, 0.2e-12},
-                                           LargeLoadRow{"INVx1", true, 40e-12, 92.16e-15, 4e-9, 0.2e-12}),
+                                           LargeLoadRow{"INVx1", true, 40e-12, 92.16e-15, 8e-9, 0.2e-12}),
                          [](const ::testing::TestParamInfo<LargeLoadRow>& info) { return info.param.kind; });

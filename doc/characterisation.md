@@ -188,10 +188,11 @@ The supply's charge is read from a meter in the deck, a current-controlled
 source that drives the supply current into a 1 pF capacitor. ngspice
 integrates it with the same method and steps as every capacitor of the cell
 and the load, so the meter holds the load's C V exactly and only the cell's
-own charge carries an integration error, which the ramp's pieces keep small. A trapezoid sum of i(vdd) over the
-time points (`meas integ`) does not follow that integration where the steps
-are long, and at large loads its error is a large share of the entry,
-because the internal energy is under 2 % of the supply energy there. The
+own charge carries an integration error, which the ramp's pieces keep small.
+A trapezoid sum of i(vdd) over the time points (`meas integ`) does not follow
+that integration where the steps are long, and at large loads its error is a
+large share of the entry, because the internal energy is under 2 % of the
+supply energy there. The
 energy of a rising output is VDD times the supply's charge less VDD times
 the charge that the load took over the run, so an output a little short of
 its rail at the stop time leaves the entry as it is.
